@@ -1,0 +1,674 @@
+#!/usr/bin/env tclsh
+# Schematic testbench
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Define corners and cells
+set corners {
+    tt {section mos_tt vdd 1.2  temp 25  clock 1.0e9}
+    ss {section mos_ss vdd 1.08 temp 125 clock 0.5e9}
+    ff {section mos_ff vdd 1.32 temp 125 clock 1.0e9}
+}
+
+set cells {
+    gs_xor2_x1      {ports {A B Y VDD VSS VNW VSUB} test xor}
+    gs_dfftspc_r_x1 {ports {D CLK Q VDD VSS VNW VSUB} test register}
+}
+
+# Set loads, stimulus and search limits
+set xor_load 10e-15
+set input_ramp 50e-12
+set xor_hold 1e-9
+set register_load 5e-15
+set register_bits {1 1 0 0 1 0 1 1 0}
+set setup_steps 7
+set fmax_bounds {1.0e9 20.0e9}
+set fmax_steps 8
+set run_limit 600
+
+proc say {text} {
+    puts $text
+    flush stdout
+}
+
+proc abort {text} {
+    puts stderr "schematic: $text"
+    exit 1
+}
+
+proc number {value} {
+    return [format %.6e $value]
+}
+
+proc ps {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
+# Collect results
+set rows {}
+set failures 0
+
+proc row {label value unit verdict} {
+    global rows failures
+    lappend rows [list $label $value $unit $verdict]
+    if {$verdict eq "FAIL"} {
+        incr failures
+    }
+}
+
+proc print_table {title} {
+    global rows
+    say ""
+    say $title
+    set format "%-44s %12s %-5s %s"
+    say [format $format check value unit result]
+    say [string repeat - 72]
+    foreach entry $rows {
+        lassign $entry label value unit verdict
+        say [format $format $label $value $unit $verdict]
+    }
+}
+
+# Check arguments and tools
+
+if {[llength $argv] != 2} {
+    abort "usage: tclsh bench/schematic.tcl CELL CORNER (CELL: [join [dict keys $cells] {, }]; CORNER: [join [dict keys $corners] {, }])"
+}
+lassign $argv cell corner
+
+if {![dict exists $cells $cell]} {
+    abort "unknown cell \"$cell\" (known: [join [dict keys $cells] {, }])"
+}
+if {![dict exists $corners $corner]} {
+    abort "unknown corner \"$corner\" (known: [join [dict keys $corners] {, }])"
+}
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    abort "PDK_ROOT is not set"
+}
+foreach tool {ngspice timeout} {
+    if {[auto_execok $tool] eq ""} {
+        abort "$tool not found on PATH"
+    }
+}
+
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
+set osdi_files [list \
+    [file join $kit libs.tech ngspice osdi psp103.osdi] \
+    [file join $kit libs.tech ngspice osdi psp103_nqs.osdi]]
+set kit_cells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach path [list $models {*}$osdi_files $kit_cells] {
+    if {![file readable $path]} {
+        abort "kit file missing: $path"
+    }
+}
+
+# Read the corner
+set section [dict get $corners $corner section]
+set vdd [dict get $corners $corner vdd]
+set temp [dict get $corners $corner temp]
+set half [expr {$vdd / 2.0}]
+
+# Read the cell netlist
+proc length_um {path number key text} {
+    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)$} $text -> mantissa unit]} {
+        abort "$path:$number: $key value \"$text\" is not a length in u or n"
+    }
+    switch -- $unit {
+        u {return [expr {double($mantissa)}]}
+        n {return [expr {$mantissa / 1000.0}]}
+        default {return [expr {$mantissa * 1e6}]}
+    }
+}
+
+proc read_cell {root path name expected_ports} {
+    set full [file join $root $path]
+    if {![file readable $full]} {
+        abort "cell netlist missing: $path"
+    }
+    set handle [open $full]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set state outside
+    set body {}
+    set devices 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            if {$state eq "inside"} {
+                lappend body $text
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $words 0]]
+
+        if {$keyword eq ".subckt"} {
+            if {$state ne "outside"} {
+                abort "$path:$number: second .subckt \"$text\""
+            }
+            if {[lindex $words 1] ne $name} {
+                abort "$path:$number: subckt name \"[lindex $words 1]\", expected $name"
+            }
+            if {[lrange $words 2 end] ne $expected_ports} {
+                abort "$path:$number: ports \"[lrange $words 2 end]\", expected \"$expected_ports\""
+            }
+            set state inside
+            lappend body $text
+            continue
+        }
+
+        if {$keyword eq ".ends"} {
+            if {$state ne "inside"} {
+                abort "$path:$number: .ends without .subckt"
+            }
+            set state done
+            lappend body .ends
+            continue
+        }
+
+        if {$state ne "inside" || [string index $keyword 0] ne "m"} {
+            abort "$path:$number: unexpected line \"$text\""
+        }
+        if {[llength $words] < 6} {
+            abort "$path:$number: device line too short \"$text\""
+        }
+        lassign $words device drain gate source bulk model
+        switch -- $model {
+            sg13_lv_nmos {set wanted_bulk VSUB}
+            sg13_lv_pmos {set wanted_bulk VNW}
+            default {abort "$path:$number: model \"$model\" is not sg13_lv_nmos or sg13_lv_pmos"}
+        }
+        if {$bulk ne $wanted_bulk} {
+            abort "$path:$number: $device bulk \"$bulk\", expected $wanted_bulk"
+        }
+        set parameters {}
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                abort "$path:$number: parameter \"$word\" is not key=value"
+            }
+            dict set parameters [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                abort "$path:$number: $device has no $key"
+            }
+        }
+        set width [length_um $path $number w [dict get $parameters w]]
+        set steps [expr {$width / 0.005}]
+        if {$width < 0.15 || abs($steps - round($steps)) > 1e-6} {
+            abort "$path:$number: $device w=[dict get $parameters w] is under 0.15 um or off the 0.005 um grid"
+        }
+        length_um $path $number l [dict get $parameters l]
+
+        # Instantiate as a subckt call because the kit wraps its PSP models in subckts
+        lappend body "X$text"
+        incr devices
+    }
+    if {$state ne "done"} {
+        abort "$path: no complete .subckt $name"
+    }
+    return [list [join $body \n] $devices]
+}
+
+# Load the cell under test
+set netlist [file join cells $cell.spice]
+lassign [read_cell $root $netlist $cell [dict get $cells $cell ports]] subckt device_count
+say "schematic: $cell at $corner ($section, $vdd V, $temp C), $device_count devices from $netlist"
+
+# Start a fresh run folder
+set top [file join $root build bench schematic ${cell}_$corner]
+file delete -force $top
+file mkdir $top
+
+# Write and run decks
+proc deck_header {title kit_reference} {
+    global models section temp kit_cells subckt
+    set text "* $title\n"
+    append text ".lib $models $section\n"
+    if {$kit_reference} {
+        append text ".include $kit_cells\n"
+    }
+    append text ".temp $temp\n\n"
+    append text "$subckt\n\n"
+    return $text
+}
+
+proc deck_footer {} {
+    global osdi_files
+    set text ".control\n"
+    foreach path $osdi_files {
+        append text "pre_osdi $path\n"
+    }
+    append text "set num_threads=1\n.endc\n.end\n"
+    return $text
+}
+
+# Run one deck in its own folder and return the measures it printed
+proc simulate {name deck} {
+    global top run_limit env
+    set folder [file join $top $name]
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    # Point HOME at the run folder so that no personal .spiceinit is read
+    set saved_home [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
+    set env(HOME) $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec timeout $run_limit ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
+    cd $here
+    if {$saved_home eq ""} {
+        unset env(HOME)
+    } else {
+        set env(HOME) $saved_home
+    }
+
+    # Stop on any simulator failure
+    set log [file join $folder ngspice.log]
+    if {$status} {
+        abort "ngspice failed in $folder ($message), see ngspice.log and ngspice.err"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase {aborted|timestep too small|singular matrix} $text problem]} {
+        abort "ngspice reported \"$problem\" in $log"
+    }
+    if {![string match "*Measurements for Transient Analysis*" $text]} {
+        abort "no measurements in $log"
+    }
+
+    # Parse the measures
+    set values {}
+    set reading 0
+    foreach line [split $text \n] {
+        if {[string match "*Measurements for Transient Analysis*" $line]} {
+            set reading 1
+            continue
+        }
+        if {$reading && [regexp {^\s*([a-z0-9_]+)\s+=\s+(\S+)} $line -> key value]} {
+            if {![dict exists $values $key] && [string is double -strict $value]} {
+                dict set values $key $value
+            }
+        }
+    }
+    return $values
+}
+
+# Fetch a measure that must exist whatever the logic does
+proc required {values key name} {
+    global top
+    if {![dict exists $values $key]} {
+        abort "measure $key failed in [file join $top $name]"
+    }
+    return [dict get $values $key]
+}
+
+proc logic_ok {voltage expected} {
+    global vdd
+    return [expr {abs($voltage - $expected * $vdd) <= 0.1 * $vdd}]
+}
+
+# Test the XOR
+proc run_xor {} {
+    global vdd half xor_load input_ramp xor_hold cell
+
+    set states {{0 0} {1 0} {1 1} {0 1} {0 0} {0 1} {1 1} {1 0} {0 0}}
+    set count [llength $states]
+    set stop [expr {$count * $xor_hold}]
+
+    # Build input waveforms
+    set sources {}
+    foreach index {0 1} input {a b} {
+        set previous [lindex $states 0 $index]
+        set points [list 0 [expr {$previous * $vdd}]]
+        for {set k 1} {$k < $count} {incr k} {
+            set value [lindex $states $k $index]
+            if {$value != $previous} {
+                set start [expr {$k * $xor_hold}]
+                lappend points [number $start] [expr {$previous * $vdd}] \
+                    [number [expr {$start + $input_ramp}]] [expr {$value * $vdd}]
+                set previous $value
+            }
+        }
+        append sources "v$input $input 0 pwl([join $points { }])\n"
+    }
+
+    # Place the cell and the kit's XOR on the same inputs
+    set deck [deck_header "$cell logic and delay" 1]
+    append deck "vdd vdd 0 $vdd\n"
+    append deck $sources
+    append deck "xdut a b y vdd 0 vdd 0 $cell\n"
+    append deck "xref yref a b vdd 0 sg13g2_xor2_1\n"
+    append deck "cy y 0 $xor_load\ncref yref 0 $xor_load\n\n"
+    append deck ".tran 1p [number $stop] 0 2p\n"
+
+    # Add settle and delay measures
+    set arcs {}
+    for {set k 0} {$k < $count} {incr k} {
+        set at [number [expr {($k + 1) * $xor_hold - 20e-12}]]
+        append deck ".meas tran y_$k find v(y) at=$at\n"
+        append deck ".meas tran yref_$k find v(yref) at=$at\n"
+        if {$k == 0} {
+            continue
+        }
+        lassign [lindex $states [expr {$k - 1}]] a0 b0
+        lassign [lindex $states $k] a1 b1
+        if {$a0 != $a1} {
+            set input a
+            set edge [expr {$a1 ? "rise" : "fall"}]
+            set other "B=$b1"
+        } else {
+            set input b
+            set edge [expr {$b1 ? "rise" : "fall"}]
+            set other "A=$a1"
+        }
+        set output [expr {($a1 ^ $b1) ? "rise" : "fall"}]
+        set from [number [expr {$k * $xor_hold - 10e-12}]]
+        foreach probe {y yref} {
+            append deck ".meas tran d${probe}_$k trig v($input) val=$half td=$from $edge=1\
+                targ v($probe) val=$half td=$from $output=1\n"
+            append deck ".meas tran s${probe}_$k trig v($probe) val=[expr {$output eq "rise" ? 0.1 : 0.9} * $vdd] td=$from $output=1\
+                targ v($probe) val=[expr {$output eq "rise" ? 0.9 : 0.1} * $vdd] td=$from $output=1\n"
+        }
+        lappend arcs [list $k "[string toupper $input] $edge, $other, Y $output"]
+    }
+    append deck "\n[deck_footer]"
+
+    say "  logic and delay run, 10 fF load, 50 ps input ramps"
+    set values [simulate logic $deck]
+
+    # Check every state
+    set good 0
+    set good_ref 0
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $states $k] a b
+        set expected [expr {$a ^ $b}]
+        if {[logic_ok [required $values y_$k logic] $expected]} {
+            incr good
+        } else {
+            say "    A=$a B=$b: Y=[format %.3f [dict get $values y_$k]] V, expected $expected"
+        }
+        if {[logic_ok [required $values yref_$k logic] $expected]} {
+            incr good_ref
+        }
+    }
+    row "logic states, Y within 10 % of rail" $good/$count "" [expr {$good == $count ? "pass" : "FAIL"}]
+    row "logic states, sg13g2_xor2_1" $good_ref/$count "" [expr {$good_ref == $count ? "pass" : "FAIL"}]
+
+    # Report arcs
+    set worst 0.0
+    set worst_ref 0.0
+    foreach arc $arcs {
+        lassign $arc k label
+        set missing {}
+        foreach key [list dy_$k sy_$k dyref_$k syref_$k] {
+            if {![dict exists $values $key]} {
+                lappend missing $key
+            }
+        }
+        if {[llength $missing]} {
+            row "tpd $label" "no [join $missing {, }]" "" FAIL
+            continue
+        }
+        set delay [dict get $values dy_$k]
+        set delay_ref [dict get $values dyref_$k]
+
+        # Reject a crossing found in a later state
+        if {$delay >= $xor_hold} {
+            row "tpd $label" "[ps $delay] ps" "" FAIL
+            continue
+        }
+        set worst [expr {max($worst, $delay)}]
+        set worst_ref [expr {max($worst_ref, $delay_ref)}]
+        row "tpd $label" [ps $delay] ps "kit [ps $delay_ref]"
+        row "  slew 10-90 %" [ps [dict get $values sy_$k]] ps "kit [ps [dict get $values syref_$k]]"
+    }
+    row "worst tpd" [ps $worst] ps "kit [ps $worst_ref]"
+}
+
+# Test the register
+
+# Write one register deck: edges at (k+1)*period, D changes given as {time value} at their 50 % points
+proc register_deck {title period initial changes edges expected with_kit data_ramp} {
+    global vdd half register_load cell
+    set ramp [expr {0.1 * $period}]
+    set stop [expr {($edges + 1) * $period}]
+
+    # Build the D waveform
+    set points [list 0 [expr {$initial * $vdd}]]
+    set previous $initial
+    foreach change $changes {
+        lassign $change time value
+        if {$value == $previous} {
+            continue
+        }
+        lappend points [number [expr {$time - $data_ramp / 2}]] [expr {$previous * $vdd}] \
+            [number [expr {$time + $data_ramp / 2}]] [expr {$value * $vdd}]
+        set previous $value
+    }
+
+    # Place the register and optionally the kit's flip-flop
+    set deck [deck_header $title $with_kit]
+    append deck "vdd vdd 0 $vdd\n"
+    append deck "vclk clk 0 pulse(0 $vdd [number [expr {$period - $ramp / 2}]] [number $ramp] [number $ramp]\
+        [number [expr {0.5 * $period - $ramp}]] [number $period])\n"
+    append deck "vd d 0 pwl([join $points { }])\n"
+    append deck "xdut d clk q vdd 0 vdd 0 $cell\n"
+    append deck "cq q 0 $register_load\n"
+    if {$with_kit} {
+        append deck "xref qref qnref clk d vdd vdd 0 sg13g2_dfrbp_1\n"
+        append deck "cref qref 0 $register_load\n"
+    }
+    append deck "\n.tran [number [expr {$period / 1000}]] [number $stop] 0 [number [expr {$period / 200}]]\n"
+
+    # Add sample, clock-to-Q and glitch measures for each edge
+    set probes [expr {$with_kit ? {q qref} : {q}}]
+    for {set k 0} {$k < $edges} {incr k} {
+        set edge [expr {($k + 1) * $period}]
+        foreach probe $probes {
+            append deck ".meas tran ${probe}_$k find v($probe) at=[number [expr {$edge + 0.9 * $period}]]\n"
+            if {$k == 0} {
+                continue
+            }
+            set before [lindex $expected [expr {$k - 1}]]
+            set after [lindex $expected $k]
+            set from [number [expr {$edge - $ramp / 2}]]
+            if {$before != $after} {
+                set direction [expr {$after ? "rise" : "fall"}]
+                append deck ".meas tran t${probe}_$k trig v(clk) val=$half td=$from rise=1\
+                    targ v($probe) val=$half td=$from $direction=1\n"
+            } else {
+                set extreme [expr {$after ? "min" : "max"}]
+                append deck ".meas tran g${probe}_$k $extreme v($probe) from=$from\
+                    to=[number [expr {$edge + 0.9 * $period}]]\n"
+            }
+        }
+    }
+    append deck "\n[deck_footer]"
+    return $deck
+}
+
+# Simulate a bit sequence at one clock and count the edges whose Q is right
+proc register_sequence {name period bits with_kit} {
+    set changes {}
+    set k 0
+    foreach bit $bits {
+        lappend changes [list [expr {($k + 1) * $period - 0.25 * $period}] $bit]
+        incr k
+    }
+    set initial [expr {1 - [lindex $bits 0]}]
+    set deck [register_deck "register sequence at [format %.3f [expr {1e-9 / $period}]] GHz" \
+        $period $initial $changes [llength $bits] $bits $with_kit [expr {0.1 * $period}]]
+    set values [simulate $name $deck]
+
+    set probes [expr {$with_kit ? {q qref} : {q}}]
+    set result {}
+    foreach probe $probes {
+        set good 0
+        set k 0
+        foreach bit $bits {
+            if {[logic_ok [required $values ${probe}_$k $name] $bit]} {
+                incr good
+            }
+            incr k
+        }
+        dict set result $probe $good
+    }
+    return [list $result $values]
+}
+
+# Capture one D edge with D at setup time before the clock, return {status clock_to_q}
+proc setup_point {name period direction setup} {
+    global input_ramp
+    set old [expr {$direction eq "rise" ? 0 : 1}]
+    set new [expr {1 - $old}]
+    set changes [list [list [expr {2 * $period - $setup}] $new]]
+    set deck [register_deck "register setup, D $direction, [format %.1f [expr {$setup * 1e12}]] ps" \
+        $period $old $changes 2 [list $old $new] 0 $input_ramp]
+    set values [simulate $name $deck]
+    set first [required $values q_0 $name]
+    set second [required $values q_1 $name]
+    # Report a run whose first edge went wrong apart from a late D
+    if {![logic_ok $first $old]} {
+        return [list start {}]
+    }
+    if {![logic_ok $second $new] || ![dict exists $values tq_1]} {
+        return [list fail {}]
+    }
+    return [list pass [dict get $values tq_1]]
+}
+
+proc run_register {} {
+    global corners corner register_bits setup_steps fmax_bounds fmax_steps vdd
+
+    set clock [dict get $corners $corner clock]
+    set period [expr {1.0 / $clock}]
+    set count [llength $register_bits]
+
+    # Run the bit sequence at the corner clock
+    say "  sequence run at [format %.3f [expr {$clock / 1e9}]] GHz, D $register_bits, 5 fF load"
+    lassign [register_sequence sequence $period $register_bits 1] good values
+    set verdict [expr {[dict get $good q] == $count ? "pass" : "FAIL"}]
+    row "Q right after each rising edge" "[dict get $good q]/$count" "" $verdict
+    set verdict [expr {[dict get $good qref] == $count ? "pass" : "FAIL"}]
+    row "  sg13g2_dfrbp_1 in the same run" "[dict get $good qref]/$count" "" $verdict
+
+    # Collect clock-to-Q and glitches
+    set rise {}
+    set fall {}
+    set rise_ref {}
+    set fall_ref {}
+    set glitch 0.0
+    for {set k 1} {$k < $count} {incr k} {
+        set bit [lindex $register_bits $k]
+        if {$bit == [lindex $register_bits [expr {$k - 1}]]} {
+            set level [required $values gq_$k sequence]
+            set glitch [expr {max($glitch, abs($level - $bit * $vdd))}]
+            continue
+        }
+        foreach probe {q qref} {
+            if {![dict exists $values t${probe}_$k]} {
+                row "clock-to-Q at edge $k ($probe)" failed "" FAIL
+                continue
+            }
+            set suffix [expr {$probe eq "q" ? "" : "_ref"}]
+            lappend [expr {$bit ? "rise$suffix" : "fall$suffix"}] [dict get $values t${probe}_$k]
+        }
+    }
+    foreach {label list list_ref} [list "clock-to-Q, Q rising" $rise $rise_ref "clock-to-Q, Q falling" $fall $fall_ref] {
+        if {[llength $list] == 0 || [llength $list_ref] == 0} {
+            row $label none "" FAIL
+            continue
+        }
+        row $label [ps [tcl::mathfunc::max {*}$list]] ps "kit [ps [tcl::mathfunc::max {*}$list_ref]]"
+    }
+    set share [expr {100.0 * $glitch / $vdd}]
+    row "Q glitch on held edges" [format %.1f $share] "% VDD" [expr {$share < 25.0 ? "pass" : "FAIL"}]
+
+    # Search setup time for each D edge
+    foreach direction {rise fall} {
+        set high [expr {0.25 * $period}]
+        set low [expr {-0.1 * $period}]
+        say "  setup search, D $direction, $setup_steps steps between [ps $low] and [ps $high] ps"
+        lassign [setup_point setup_${direction}_high $period $direction $high] status reference
+        if {$status ne "pass"} {
+            row "setup D $direction, bound [ps $high] ps" $status "" FAIL
+            continue
+        }
+        lassign [setup_point setup_${direction}_low $period $direction $low] status delay
+        if {$status eq "start" || ($status eq "pass" && $delay <= 1.1 * $reference)} {
+            row "setup D $direction, bound [ps $low] ps" $status "" FAIL
+            continue
+        }
+        set verdict pass
+        for {set step 1} {$step <= $setup_steps} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            lassign [setup_point setup_${direction}_$step $period $direction $middle] status delay
+            if {$status eq "start"} {
+                set verdict FAIL
+                break
+            }
+            set pass [expr {$status eq "pass" && $delay <= 1.1 * $reference}]
+            say "    step $step: [ps $middle] ps [expr {$pass ? "pass" : "fail"}]"
+            if {$pass} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        row "setup D $direction (clock-to-Q +10 %)" [ps $high] ps $verdict
+    }
+
+    # Search maximum clock at tt only
+    if {$corner ne "tt"} {
+        return
+    }
+    lassign $fmax_bounds low high
+    say "  maximum clock search, $fmax_steps steps between [expr {$low / 1e9}] and [expr {$high / 1e9}] GHz"
+    foreach {bound expected} [list $low 1 $high 0] {
+        set name fmax_[format %.0f [expr {$bound / 1e6}]]mhz
+        lassign [register_sequence $name [expr {1.0 / $bound}] $register_bits 0] good
+        set pass [expr {[dict get $good q] == $count}]
+        say "    bound [format %.3f [expr {$bound / 1e9}]] GHz: [expr {$pass ? "pass" : "fail"}]"
+        if {$pass != $expected} {
+            row "maximum clock, bound [format %.3f [expr {$bound / 1e9}]] GHz" \
+                [expr {$pass ? "passes" : "fails"}] "" FAIL
+            return
+        }
+    }
+    for {set step 1} {$step <= $fmax_steps} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        lassign [register_sequence fmax_step$step [expr {1.0 / $middle}] $register_bits 0] good
+        set pass [expr {[dict get $good q] == $count}]
+        say "    step $step: [format %.3f [expr {$middle / 1e9}]] GHz [expr {$pass ? "pass" : "fail"}]"
+        if {$pass} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    row "maximum clock (D changes mid-low-phase)" [format %.2f [expr {$low / 1e9}]] GHz pass
+}
+
+# Run the tests
+if {[dict get $cells $cell test] eq "xor"} {
+    run_xor
+} else {
+    run_register
+}
+
+print_table "$cell at $corner ($section, $vdd V, $temp C), run folder [file join build bench schematic ${cell}_$corner]"
+if {$failures} {
+    say "schematic: $cell $corner FAIL ($failures failed checks)"
+    exit 1
+}
+say "schematic: $cell $corner PASS"

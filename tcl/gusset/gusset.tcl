@@ -1,0 +1,26 @@
+# gusset package
+package require Tcl 8.6
+package provide gusset 0.1
+
+namespace eval ::gusset {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules template netlist euler route clock synth} {
+    set path [file join $::gusset::home $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+# dispatch subcommands
+proc ::gusset {command args} {
+    set handler ::gusset::command_$command
+    if {[info commands $handler] eq ""} {
+        set known [lsort [lmap name [info commands ::gusset::command_*] {
+            string range [namespace tail $name] 8 end
+        }]]
+        error "gusset: unknown subcommand \"$command\" (known: [join $known {, }])"
+    }
+    return [$handler {*}$args]
+}

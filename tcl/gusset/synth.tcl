@@ -1,0 +1,593 @@
+# cell synthesis
+
+namespace eval ::gusset {
+    variable kit ""
+    variable report {}
+}
+
+proc ::gusset::um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc ::gusset::paint_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ::gusset::command_synth {args} {
+    if {[llength $args] < 2} {
+        error "gusset synth: usage: gusset synth CELL NETLIST ?-template FILE? ?-out DIR?"
+    }
+    set cell [lindex $args 0]
+    set netlist_path [lindex $args 1]
+    set options [dict create -template template/slice.tcl -out build]
+    foreach {key value} [lrange $args 2 end] {
+        if {![dict exists $options $key]} {error "gusset synth: unknown option \"$key\""}
+        dict set options $key $value
+    }
+    if {![llength [rules_source]]} {
+        error "gusset synth: no rules loaded (run gusset rules load KIT first)"
+    }
+    set template [template_read [dict get $options -template]]
+    set netlist [netlist_read $netlist_path]
+    if {[dict get $netlist cell] ne $cell} {
+        error "gusset synth: $netlist_path holds .subckt [dict get $netlist cell], not $cell"
+    }
+    set started [tcl::clock::milliseconds]
+    set layout [synth_plan $netlist $template]
+    synth_draw $cell $netlist $template $layout [dict get $options -out]
+    puts [format "gusset synth: %s done in %.1f s" $cell [expr {([tcl::clock::milliseconds] - $started) / 1000.0}]]
+    return $layout
+}
+
+# Columns, geometry rows and the routed wiring, all in um.
+proc ::gusset::synth_plan {netlist template} {
+    variable kit
+    set pitch [dict get $template pitch]
+    set site [dict get $template site]
+    set step [dict get $template column]
+    foreach device [dict get $netlist devices] {
+        if {abs([dict get $device l] - [rule Gat_a]) > 1e-9} {
+            error "[dict get $device where]: device [dict get $device name] has l=[dict get $device l] um; only l=[rule Gat_a] um fits the column grid"
+        }
+        if {[dict get $device nf] != 1 || [dict get $device m] != 1} {
+            error "[dict get $device where]: device [dict get $device name] has fingers or m; draw them as separate devices"
+        }
+    }
+
+    # stages and columns
+    set stages [stages_of [dict get $netlist devices]]
+    set rows [place_columns $stages]
+    set last_column 0
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] {
+            set last_column [expr {max($last_column, [lindex $slot 1])}]
+        }
+    }
+    set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
+    set x_left [snap_up $margin]
+    set width_needed [expr {$x_left + $last_column * $step + $margin}]
+    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
+    set width [expr {$sites * $site}]
+    # centre the columns in the cell
+    set x_left [snap_down [expr {($width - $last_column * $step) / 2.0}]]
+
+    # device widths against the template
+    set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
+    set pmos_room [expr {[dict get $template pmos_top] - [dict get $template pmos_bottom]}]
+    set nmos_widest 0
+    set pmos_widest 0
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device type] eq "n"} {
+            set nmos_widest [expr {max($nmos_widest, [dict get $device w])}]
+        } else {
+            set pmos_widest [expr {max($pmos_widest, [dict get $device w])}]
+        }
+    }
+    if {$nmos_widest > $nmos_room + 1e-9} {
+        error "gusset synth: NMOS width $nmos_widest um exceeds the template's [fmt $nmos_room] um"
+    }
+    if {$pmos_widest > $pmos_room + 1e-9} {
+        error "gusset synth: PMOS width $pmos_widest um exceeds the template's [fmt $pmos_room] um"
+    }
+
+    # gate contact rows
+    set nmos_bottom [dict get $template nmos_bottom]
+    set pmos_top [dict get $template pmos_top]
+    set contact_reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}]
+    set poly_pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
+
+    # devices, contacts and gates
+    set devices {}
+    set contacts {}
+    set gates [dict create]
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] {
+            set kind [lindex $slot 0]
+            set column [lindex $slot 1]
+            set x [expr {$x_left + $column * $step}]
+            if {$kind eq "contact"} {
+                lassign $slot - - net device_width
+                if {$type eq "n"} {
+                    set y1 [expr {$nmos_bottom + [rule Cnt_c]}]
+                    set y2 [expr {$nmos_bottom + $device_width - [rule Cnt_c]}]
+                } else {
+                    set y1 [expr {$pmos_top - $device_width + [rule Cnt_c]}]
+                    set y2 [expr {$pmos_top - [rule Cnt_c]}]
+                }
+                lappend contacts [list $type $column $x $y1 $y2 $net]
+            } else {
+                set device [lindex $slot 2]
+                lappend devices [list $type $column $x $device]
+                dict lappend gates $column [list $type [dict get $device g] [dict get $device w]]
+            }
+        }
+    }
+
+    # Gate contacts hug their own devices, so that pin tracks stay free
+    # in the middle of the gap. A column whose NMOS and PMOS gates differ
+    # gets two contacts.
+    set gate_contacts {}
+    set polys {}
+    dict for {column entries} $gates {
+        set x [expr {$x_left + $column * $step}]
+        set nets [lsort -unique [lmap entry $entries {lindex $entry 1}]]
+        set near [dict create]
+        foreach entry $entries {
+            lassign $entry type net device_width
+            if {$type eq "n"} {
+                dict set near n [snap_up [expr {$nmos_bottom + $device_width + $contact_reach}]]
+                dict set edge n [expr {$nmos_bottom + $device_width}]
+            } else {
+                dict set near p [snap_down [expr {$pmos_top - $device_width - $contact_reach}]]
+                dict set edge p [expr {$pmos_top - $device_width}]
+            }
+        }
+        if {[llength $nets] == 1} {
+            set y [expr {[dict exists $near n] ? [dict get $near n] : [dict get $near p]}]
+            lappend gate_contacts [list $x $y [lindex $nets 0]]
+            foreach type [dict keys $edge] {
+                lappend polys [list $x [dict get $edge $type] $y]
+            }
+        } else {
+            if {[dict get $near p] - [dict get $near n] < $poly_pad + [rule Gat_b] - 1e-9} {
+                error "gusset synth: column $column has NMOS and PMOS gates on different nets and no room for two contacts"
+            }
+            foreach entry $entries {
+                set type [lindex $entry 0]
+                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1]]
+                lappend polys [list $x [dict get $edge $type] [dict get $near $type]]
+            }
+        }
+        unset edge
+    }
+
+    set plan [dict create width $width height $pitch x_left $x_left step $step \
+        devices $devices contacts $contacts gate_contacts $gate_contacts polys $polys \
+        stages $stages columns $last_column]
+    return [synth_route $netlist $template $plan]
+}
+
+# Pins first, then every net on Metal1 and Metal2.
+proc ::gusset::synth_route {netlist template plan} {
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set step [dict get $plan step]
+    set site [dict get $template site]
+    set notes [dict get $netlist notes]
+    set clock_net [dict get $notes clock]
+    set dynamic [dict get $notes dynamic]
+
+    # layer rules and keep-out from the cell sides
+    set m1_width [rule M1_a]
+    set m2_width [rule Mn_a]
+    set m1_edge [expr {[rule M1_b] / 2.0}]
+    set m2_edge [expr {[rule Mn_b] / 2.0}]
+    set pad1_x [expr {[rule V1_a] + 2 * [rule V1_c1]}]
+    set pad1_y [expr {[rule V1_a] + 2 * [rule V1_c]}]
+    set pad2_x [expr {[rule V1_a] + 2 * [rule V1_c1]}]
+    set pad2_y [expr {max([rule Mn_a], [rule V1_a] + 2 * [rule Mn_c])}]
+    set layers [list \
+        [list m1 $m1_width [rule M1_b] $m1_edge [expr {$width - $m1_edge}] $pad1_x $pad1_y] \
+        [list m2 $m2_width [rule Mn_b] $m2_edge [expr {$width - $m2_edge}] $pad2_x $pad2_y]]
+
+    # holding capacitance of each dynamic node: gates and diffusion here,
+    # wiring once routed
+    set f_dist [dict get $template f_dist]
+    set device_caps [device_capacitance $::gusset::kit]
+    set extension [expr {[rule Cnt_a] + [rule Cnt_c] + [rule Cnt_f]}]
+    set holding [dict create]
+    foreach node $dynamic {
+        set gate 0.0
+        set diffusion 0.0
+        foreach device [dict get $plan devices] {
+            set data [lindex $device 3]
+            set w [dict get $data w]
+            if {[dict get $data g] eq $node} {
+                set gate [expr {$gate + [dict get $device_caps oxide] * $w * [dict get $data l]}]
+            }
+            foreach side {d s} {
+                if {[dict get $data $side] eq $node} {
+                    set diffusion [expr {$diffusion + [dict get $device_caps bottom] * $w * $extension
+                        + [dict get $device_caps sidewall] * 2 * $extension + [dict get $device_caps gate_edge] * $w}]
+                }
+            }
+        }
+        if {$gate <= 0} {
+            error "gusset synth: dynamic node $node drives no gate, so its holding capacitance is unknown"
+        }
+        dict set holding $node [expr {$gate + $diffusion}]
+    }
+
+    # Route with the rule spacing first, then widen the clock distance of
+    # every node whose routed coupling breaks f_dist, for a fixed count of passes.
+    set distances [dict create]
+    foreach node $dynamic {dict set distances $node [rule M1_b]}
+    for {set pass 1} {$pass <= 6} {incr pass} {
+        if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {set route::coupling_weight [expr {0.02 * 2 ** ($pass - 1)}]}}}}}
+        set special {}
+        if {$clock_net ne ""} {
+            dict for {node distance} $distances {lappend special [list $node $clock_net $distance]}
+        }
+        set plan [synth_route_pass $netlist $template $plan $layers $special]
+        set failing 0
+        set coupling_report [dict create]
+        foreach node $dynamic {
+            if {$clock_net eq ""} {
+                dict set coupling_report $node [list [dict get $distances $node] [expr {[dict get $holding $node] + [wire_capacitance $route::shapes $node]}] 0.0 0.0]
+                continue
+            }
+            set coupled 0.0
+            foreach name {m1 m2} {
+                set coefficient [list [rule cap.$name.sidewall] [rule cap.$name.sidewall.offset]]
+                lassign [clock_coupling $route::shapes $name $node $clock_net $coefficient] af run
+                set coupled [expr {$coupled + $af}]
+            }
+            set node_ff [expr {[dict get $holding $node] + [wire_capacitance $route::shapes $node]}]
+            set share [expr {$coupled / 1000.0 / ($coupled / 1000.0 + $node_ff)}]
+            dict set coupling_report $node [list [dict get $distances $node] $node_ff $coupled $share]
+            if {$share > $f_dist + 1e-9} {
+                incr failing
+                dict set distances $node [expr {[dict get $distances $node] + [rule grid] * 10}]
+            }
+        }
+        if {[info exists ::env(GUSSET_DEBUG)]} {puts "pass $pass: $coupling_report"}
+        if {!$failing} break
+    }
+    if {$failing} {
+        error "gusset synth: the clock disturbs $failing dynamic node(s) above f_dist after $pass passes: $coupling_report"
+    }
+    dict set plan distances $coupling_report
+    return $plan
+}
+
+proc ::gusset::synth_route_pass {netlist template plan layers special} {
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set step [dict get $plan step]
+    set site [dict get $template site]
+    set notes [dict get $netlist notes]
+    set clock_net [dict get $notes clock]
+    set dynamic [dict get $notes dynamic]
+    lassign [lindex $layers 0] - m1_width - m1_edge - pad1_x pad1_y
+    lassign [lindex $layers 1] - m2_width - m2_edge - pad2_x pad2_y
+
+    # grid lines
+    set xlines {}
+    for {set column -1} {$column <= [dict get $plan columns] + 1} {incr column} {
+        lappend xlines [fmt [expr {[dict get $plan x_left] + $column * $step}]]
+    }
+    for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
+        lappend xlines [fmt $x]
+    }
+    set ylines {}
+    for {set y 0.0} {$y <= $height + 1e-6} {set y [expr {$y + 0.17}]} {
+        lappend ylines [fmt $y]
+    }
+    lappend ylines {*}[dict get $template pin_tracks]
+    foreach pad [dict get $plan gate_contacts] {lappend ylines [fmt [lindex $pad 1]]}
+    lappend ylines [dict get $template ptap_y] [dict get $template ntap_y] [dict get $template clock_track_y]
+    lappend ylines 0.0 [fmt $height]
+    foreach contact [dict get $plan contacts] {
+        lassign $contact type column x y1 y2
+        lappend ylines [fmt [expr {($y1 + $y2) / 2.0}]] [fmt [snap_up [expr {$y1 + $m1_width / 2.0}]]] [fmt [snap_down [expr {$y2 - $m1_width / 2.0}]]]
+    }
+    route::init $xlines $ylines $layers $special
+    if {$clock_net ne ""} {
+        route::couple [lmap node $dynamic {list $node $clock_net}] [list \
+            m1 [list [rule cap.m1.sidewall] [rule cap.m1.sidewall.offset]] \
+            m2 [list [rule cap.m2.sidewall] [rule cap.m2.sidewall.offset]]]
+    } else {
+        route::couple {} {}
+    }
+
+    # fixed shapes: rails, guard and clock tracks
+    set rail [expr {[dict get $template rail_width] / 2.0}]
+    set track [expr {[dict get $template track_width] / 2.0}]
+    set fixed {}
+    lappend fixed [list m1 0 [expr {-$rail}] $width $rail VSS]
+    lappend fixed [list m1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] VDD]
+    set y [dict get $template vsub_track_y]
+    lappend fixed [list m2 0 [expr {$y - $track}] $width [expr {$y + $track}] VSUB]
+    set y [dict get $template vnw_track_y]
+    lappend fixed [list m2 0 [expr {$y - $track}] $width [expr {$y + $track}] VNW]
+    if {$clock_net ne ""} {
+        set y [dict get $template clock_track_y]
+        lappend fixed [list m2 $m2_edge [expr {$y - $track}] [expr {$width - $m2_edge}] [expr {$y + $track}] $clock_net]
+    }
+
+    # contacts and gate pads
+    set terminals [dict create]
+    set contact_half [expr {[rule Cnt_a] / 2.0 + [rule M1_c1]}]
+    foreach contact [dict get $plan contacts] {
+        lassign $contact type column x y1 y2 net
+        set rect [list m1 [expr {$x - $contact_half}] $y1 [expr {$x + $contact_half}] $y2]
+        lappend fixed [concat $rect $net]
+        dict lappend terminals $net [list $rect]
+    }
+    set pad_half_y [expr {[rule Cnt_a] / 2.0}]
+    foreach pad [dict get $plan gate_contacts] {
+        lassign $pad x y net
+        set rect [list m1 [expr {$x - $contact_half}] [expr {$y - $pad_half_y}] [expr {$x + $contact_half}] [expr {$y + $pad_half_y}]]
+        lappend fixed [concat $rect $net]
+        dict lappend terminals $net [list $rect]
+    }
+    foreach shape $fixed {
+        route::add {*}$shape fixed
+    }
+    dict lappend terminals VSS [list [lrange [lindex $fixed 0] 0 4]]
+    dict lappend terminals VDD [list [lrange [lindex $fixed 1] 0 4]]
+    if {$clock_net ne ""} {
+        dict set terminals $clock_net [concat [list [list [lrange [lindex $fixed 4] 0 4]]] [dict get $terminals $clock_net]]
+    }
+
+    # pins on free track crossings near their terminals
+    set pins [dict create]
+    set pin_half_x [expr {$pad1_x / 2.0}]
+    set pin_half_y [expr {$pad1_y / 2.0}]
+    set used_x {}
+    foreach port [dict get $netlist ports] {
+        if {$port in {VDD VSS VNW VSUB}} continue
+        set near {}
+        if {[dict exists $terminals $port]} {
+            foreach terminal [dict get $terminals $port] {
+                lassign [lindex $terminal 0] name x1 y1 x2 y2
+                if {$name eq "m1" && $x2 - $x1 < $width / 2.0} {
+                    lappend near [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+                }
+            }
+        }
+        set best ""
+        set best_cost 1e9
+        foreach track [dict get $template pin_tracks] {
+            for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
+                set i [lsearch -real $route::xs [fmt $x]]
+                set j [lsearch -real $route::ys $track]
+                if {$i < 0 || $j < 0} continue
+                if {![route::free via m1 $i $j $port]} continue
+                if {![route::notch_free m1 [expr {$x - $pin_half_x}] [expr {$track - $pin_half_y}] [expr {$x + $pin_half_x}] [expr {$track + $pin_half_y}] $port]} continue
+                set cost 0.0
+                if {[llength $near]} {
+                    set cost 1e9
+                    foreach point $near {
+                        lassign $point px py
+                        set cost [expr {min($cost, abs($x - $px) + abs($track - $py))}]
+                    }
+                }
+                if {[fmt $x] in $used_x} {set cost [expr {$cost + 100}]}
+                if {$cost < $best_cost} {
+                    set best_cost $cost
+                    set best [list $x $track]
+                }
+            }
+        }
+        if {$best eq ""} {
+            error "gusset synth: no free pin place for port $port"
+        }
+        lassign $best x y
+        lappend used_x [fmt $x]
+        set rect [list m1 [expr {$x - $pin_half_x}] [expr {$y - $pin_half_y}] [expr {$x + $pin_half_x}] [expr {$y + $pin_half_y}]]
+        route::add {*}$rect $port pin
+        dict set pins $port [list $x $y]
+        dict lappend terminals $port [list $rect]
+    }
+
+    set base [route::snapshot]
+
+    # route the nets, the clock and dynamic nodes first; a net that fails
+    # moves to the front and the pass starts again
+    set order $dynamic
+    if {$clock_net ne "" && $clock_net ni $order} {lappend order $clock_net}
+    foreach net [lsort [dict keys $terminals]] {
+        if {$net ni $order && $net ni {VSS VDD}} {lappend order $net}
+    }
+    lappend order VSS VDD
+    set orders [list $order]
+    for {set attempt 1} {$attempt <= 24} {incr attempt} {
+        if {$attempt > 1} {
+            route::restore $base
+        }
+        set failed ""
+        foreach net $order {
+            if {![dict exists $terminals $net]} continue
+            if {![route::connect $net [dict get $terminals $net]]} {
+                set failed $net
+                break
+            }
+        }
+        if {$failed eq ""} break
+        set order [concat [list $failed] [lsearch -all -inline -exact -not $order $failed]]
+        if {$order in $orders} {
+            set index [lsearch -exact $order $failed]
+            set order [concat [lrange $order 1 end] [list $failed]]
+        }
+        lappend orders $order
+    }
+    if {$failed ne ""} {
+        error "gusset synth: net $failed cannot be routed (orders tried: [llength $orders])"
+    }
+
+    # guard taps where the strips are free
+    set tap_width [expr {max($pad1_x, [snap_up [expr {[rule M1_d] / $pad1_y}]])}]
+    set taps {}
+    foreach {net y} [list VSUB [dict get $template ptap_y] VNW [dict get $template ntap_y]] {
+        set j [lsearch -real $route::ys [fmt $y]]
+        set placed 0
+        set last_x -1e9
+        set index 0
+        foreach x $route::xs {
+            set x1 [expr {$x - $tap_width / 2.0}]
+            set x2 [expr {$x + $tap_width / 2.0}]
+            set y1 [expr {$y - $pad1_y / 2.0}]
+            set y2 [expr {$y + $pad1_y / 2.0}]
+            set strip_end [expr {max([rule Act_b] / 2.0, $net eq "VNW" ? [rule NW_e] : 0.0) + [rule Cnt_c] + [rule Cnt_a] / 2.0}]
+            set inside [expr {$x1 >= $m1_edge && $x2 <= $width - $m1_edge && $x >= $strip_end - 1e-6 && $x <= $width - $strip_end + 1e-6}]
+            if {$inside && $x - $last_x >= $tap_width + [rule M1_b] && [route::via_free $index $j $net] && [route::clear m1 $x1 $y1 $x2 $y2 $net]} {
+                route::via $x $y $net
+                route::add m1 $x1 $y1 $x2 $y2 $net pad
+                lappend taps [list $net $x $y]
+                set last_x $x
+                incr placed
+            }
+            incr index
+        }
+        if {!$placed} {
+            error "gusset synth: no free place for a $net tap"
+        }
+    }
+
+    # same-net gaps, then minimum areas
+    set nets [lsort -unique [lmap shape $route::shapes {lindex $shape 5}]]
+    route::fill_notches m1 $nets
+    route::fill_notches m2 $nets
+    route::fix_area m1 [rule M1_d] $nets
+    route::fix_area m2 [rule Mn_d] [lsearch -all -inline -not -regexp $nets {^(VSUB|VNW)$}]
+
+    dict set plan pins $pins
+    dict set plan taps $taps
+    dict set plan shapes $route::shapes
+    return $plan
+}
+
+proc ::gusset::synth_draw {cell netlist template plan out} {
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    file mkdir [file join $out mag] [file join $out gds]
+    set mag_dir [file normalize [file join $out mag]]
+
+    # fresh cell
+    foreach old [glob -nocomplain [file join $mag_dir $cell.mag]] {file delete $old}
+    load $cell -silent
+    select top cell
+    catch {delete}
+    box 0 0 0 0
+    snap internal
+
+    # devices from the generator
+    set index 0
+    foreach entry [dict get $plan devices] {
+        lassign $entry type column x device
+        set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set parameters [sg13g2::${kind}_defaults]
+        foreach {key value} [list w [dict get $device w] l [dict get $device l] nf 1 m 1 \
+                topc 0 botc 0 viasrc 0 viadrn 0 viagate 0] {
+            dict set parameters $key $value
+        }
+        set half_x [expr {[rule Cnt_a] + [rule Cnt_c] + [rule Cnt_f] + [dict get $device l] / 2.0}]
+        if {$type eq "n"} {
+            set llx [expr {$x - $half_x}]
+            set lly [expr {[dict get $template nmos_bottom] - [rule Gat_c]}]
+        } else {
+            set llx [expr {$x - $half_x - [rule NW_c]}]
+            set lly [expr {[dict get $template pmos_top] - [dict get $device w] - [rule NW_c]}]
+        }
+        box [um $llx] [um $lly] [um $llx] [um $lly]
+        set instance [string tolower [dict get $device name]]
+        magic::gencell sg13g2::$kind $instance {*}$parameters
+        incr index
+    }
+    select clear
+
+    # gate poly and contacts
+    set poly_half [expr {[rule Gat_a] / 2.0}]
+    set pad_half [expr {[rule Cnt_a] / 2.0 + [rule Cnt_d]}]
+    set cut_half [expr {[rule Cnt_a] / 2.0}]
+    foreach poly [dict get $plan polys] {
+        lassign $poly x y1 y2
+        paint_rect poly [expr {$x - $poly_half}] [expr {min($y1, $y2)}] [expr {$x + $poly_half}] [expr {max($y1, $y2)}]
+    }
+    foreach pad [dict get $plan gate_contacts] {
+        lassign $pad x y
+        paint_rect poly [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+        paint_rect polycont [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
+    }
+
+    # guard strips and NWell
+    set tap_half [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c]}]
+    set strip_edge [expr {[rule Act_b] / 2.0}]
+    set y [dict get $template ptap_y]
+    paint_rect psubdiff $strip_edge [expr {$y - $tap_half}] [expr {$width - $strip_edge}] [expr {$y + $tap_half}]
+    set y [dict get $template ntap_y]
+    set strip_edge [expr {max([rule Act_b] / 2.0, [rule NW_e])}]
+    paint_rect nsubdiff $strip_edge [expr {$y - $tap_half}] [expr {$width - $strip_edge}] [expr {$y + $tap_half}]
+    paint_rect nwell 0 [dict get $template nwell_y] $width $height
+    foreach tap [dict get $plan taps] {
+        lassign $tap net x y
+        set layer [expr {$net eq "VSUB" ? "psubdiffcont" : "nsubdiffcont"}]
+        paint_rect $layer [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
+    }
+
+    # metal and vias
+    set via_half [expr {[rule V1_a] / 2.0 + [rule grid]}]
+    foreach shape [dict get $plan shapes] {
+        lassign $shape name x1 y1 x2 y2 net kind
+        switch -- $name {
+            m1 {paint_rect metal1 $x1 $y1 $x2 $y2}
+            m2 {paint_rect metal2 $x1 $y1 $x2 $y2}
+            v1 {
+                set x [expr {($x1 + $x2) / 2.0}]
+                set y [expr {($y1 + $y2) / 2.0}]
+                paint_rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
+            }
+        }
+    }
+
+    # labels: pins on Metal1, supplies on rails and guard tracks
+    set places [dict create]
+    dict for {port place} [dict get $plan pins] {
+        dict set places $port [concat $place metal1]
+    }
+    foreach {port layer y} [list VSS metal1 0.0 VDD metal1 $height \
+            VSUB metal2 [dict get $template vsub_track_y] VNW metal2 [dict get $template vnw_track_y]] {
+        dict set places $port [list [expr {$width / 2.0}] $y $layer]
+    }
+    set clock_net [dict get $netlist notes clock]
+    set index 1
+    foreach port [dict get $netlist ports] {
+        lassign [dict get $places $port] x y layer
+        box [um $x] [um $y] [um $x] [um $y]
+        label $port c $layer
+        port make $index
+        if {$port in {VDD VNW}} {
+            port use power
+        } elseif {$port in {VSS VSUB}} {
+            port use ground
+        } elseif {$port eq $clock_net} {
+            port use clock
+        } else {
+            port use signal
+        }
+        incr index
+    }
+
+    # boundary and output
+    box 0 0 [um $width] [um $height]
+    property FIXED_BBOX [box values]
+    select top cell
+    set here [pwd]
+    cd $mag_dir
+    save $cell
+    writeall force
+    cd $here
+    gds write [file join [file normalize [file join $out gds]] $cell.gds]
+}
