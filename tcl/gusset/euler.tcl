@@ -119,12 +119,70 @@ proc ::gusset::gate_sequence {order} {
     }]
 }
 
+# Slots of one row for a chain order starting at a column.
+proc ::gusset::row_slots {order column} {
+    set slots {}
+    set previous_right ""
+    foreach step $order {
+        if {![llength $step]} {
+            incr column 2
+            set previous_right ""
+            continue
+        }
+        lassign $step device left right
+        if {$previous_right eq ""} {
+            lappend slots [list contact $column $left [dict get $device w]]
+        }
+        lappend slots [list gate [expr {$column + 1}] $device]
+        lappend slots [list contact [expr {$column + 2}] $right [dict get $device w]]
+        incr column 2
+        set previous_right $right
+    }
+    return [list $slots $column]
+}
+
+proc ::gusset::reverse_order {order} {
+    set result {}
+    foreach step [lreverse $order] {
+        if {![llength $step]} {
+            lappend result {}
+        } else {
+            lassign $step device left right
+            lappend result [list $device $right $left]
+        }
+    }
+    return $result
+}
+
+# Sum of the column spans of every net that the slots touch.
+proc ::gusset::span_cost {spans slots {heavy {}}} {
+    foreach slot $slots {
+        lassign $slot kind column item
+        set net [expr {$kind eq "gate" ? [dict get $item g] : $item}]
+        if {$net in {VDD VSS}} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $column)}] [expr {max($high, $column)}]]
+        } else {
+            dict set spans $net [list $column $column]
+        }
+    }
+    set total 0
+    dict for {net range} $spans {
+        set weight [expr {$net in $heavy ? 6 : 1}]
+        set total [expr {$total + $weight * ([lindex $range 1] - [lindex $range 0])}]
+    }
+    return [list $total $spans]
+}
+
 # Lay the stages of a cell out on the column grid. Contacts sit on even
-# columns and gates on odd ones; a diffusion break leaves one odd column empty.
-proc ::gusset::place_columns {stages} {
-    set rows [dict create n {} p {}]
-    set cursor [dict create n 0 p 0]
-    set last [dict create n "" p ""]
+# columns and gates on odd ones; a diffusion break leaves one odd column
+# empty. Each stage has a few options (chain orders and their directions);
+# the options are chosen stage by stage, for a fixed count of rounds, to
+# keep the nets short and one gate order in both rows. Nets listed as heavy
+# (dynamic nodes) count six times.
+proc ::gusset::place_columns {stages {heavy {}}} {
+    set options {}
     foreach stage $stages {
         set orders [dict create]
         foreach type {n p} {
@@ -132,56 +190,61 @@ proc ::gusset::place_columns {stages} {
                 if {[dict get $device type] ne $type} continue
                 set device
             }]
-            dict set orders $type [chain_orders $members 64]
+            dict set orders $type [chain_orders $members 8]
         }
-
-        # prefer one gate order for both networks
-        set choice {}
-        set best -1
+        set choices {}
         foreach north [dict get $orders n] {
             foreach south [dict get $orders p] {
-                set score 0
-                foreach a [gate_sequence $north] b [gate_sequence $south] {
-                    if {$a eq $b && $a ne "|"} {incr score}
-                }
-                if {$score > $best} {
-                    set best $score
-                    set choice [list $north $south]
+                foreach flip_n {0 1} {
+                    foreach flip_p {0 1} {
+                        set order_n [expr {$flip_n ? [reverse_order $north] : $north}]
+                        set order_p [expr {$flip_p ? [reverse_order $south] : $south}]
+                        set matches 0
+                        foreach a [gate_sequence $order_n] b [gate_sequence $order_p] {
+                            if {$a eq $b && $a ne "|"} {incr matches}
+                        }
+                        lappend choices [list $order_n $order_p $matches]
+                    }
                 }
             }
         }
-        lassign $choice north south
-        set start 0
-        if {[llength [dict get $rows n]] || [llength [dict get $rows p]]} {
-            set start [expr {max([dict get $cursor n], [dict get $cursor p]) + 2}]
-        }
-        foreach type {n p} order [list $north $south] {
-            if {![llength $order]} continue
-            set column $start
-            set slots [dict get $rows $type]
-            set previous_right ""
-            foreach step $order {
-                if {![llength $step]} {
-                    incr column 2
-                    set previous_right ""
-                    continue
-                }
-                lassign $step device left right
-                if {$previous_right eq ""} {
-                    lappend slots [list contact $column $left [dict get $device w]]
-                }
-                lappend slots [list gate [expr {$column + 1}] $device]
-                lappend slots [list contact [expr {$column + 2}] $right [dict get $device w]]
-                incr column 2
-                set previous_right $right
-            }
-            dict set rows $type $slots
-            dict set cursor $type $column
-            dict set last $type $previous_right
-        }
-        set end [expr {max([dict get $cursor n], [dict get $cursor p])}]
-        dict set cursor n $end
-        dict set cursor p $end
+        lappend options $choices
     }
-    return $rows
+
+    set choice [lrepeat [llength $stages] 0]
+    set best [placement_cost $options $choice $heavy]
+    for {set round 0} {$round < 4} {incr round} {
+        set improved 0
+        for {set index 0} {$index < [llength $options]} {incr index} {
+            set count [llength [lindex $options $index]]
+            for {set option 0} {$option < $count} {incr option} {
+                set trial [lreplace $choice $index $index $option]
+                set cost [placement_cost $options $trial $heavy]
+                if {[lindex $cost 0] < [lindex $best 0]} {
+                    set best $cost
+                    set choice $trial
+                    set improved 1
+                }
+            }
+        }
+        if {!$improved} break
+    }
+    return [lindex $best 1]
+}
+
+proc ::gusset::placement_cost {options choice heavy} {
+    set rows [dict create n {} p {}]
+    set start 0
+    set matches 0
+    foreach choices $options index $choice {
+        lassign [lindex $choices $index] order_n order_p match
+        lassign [row_slots $order_n $start] slots_n stop_n
+        lassign [row_slots $order_p $start] slots_p stop_p
+        dict set rows n [concat [dict get $rows n] $slots_n]
+        dict set rows p [concat [dict get $rows p] $slots_p]
+        set start [expr {max($stop_n, $stop_p) + 2}]
+        incr matches $match
+    }
+    lassign [span_cost {} [concat [dict get $rows n] [dict get $rows p]] $heavy] spans
+    return [list [expr {$spans + $start - 3 * $matches}] $rows]
 }

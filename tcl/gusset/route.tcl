@@ -181,13 +181,19 @@ proc ::gusset::route::via_free {i j net} {
     return 1
 }
 
-# Grid points of a layer that lie inside the given rectangles.
+# Grid points of a layer whose wire square lies inside the given rectangles.
 proc ::gusset::route::inside {name rects} {
     variable xs
     variable ys
+    variable layer
+    set half [expr {[lindex $layer($name) 0] / 2.0}]
     set result {}
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
+        set x1 [expr {$x1 + $half}]
+        set y1 [expr {$y1 + $half}]
+        set x2 [expr {$x2 - $half}]
+        set y2 [expr {$y2 - $half}]
         set index 0
         foreach x $xs {
             if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {
@@ -217,6 +223,10 @@ proc ::gusset::route::search {net sources targets} {
     array set cost {}
     array set from {}
     array set bucket {}
+    array set last_via {}
+    variable cut_size
+    variable cut_space
+    set via_pitch [expr {$cut_size + $cut_space}]
     set unit 0.005
     foreach node $sources {
         lassign [split $node ,] name i j
@@ -271,7 +281,14 @@ proc ::gusset::route::search {net sources targets} {
             lappend neighbours "$name,$ni,$nj" $step
         }
         set other [expr {$name eq "m1" ? "m2" : "m1"}]
-        if {[via_free $i $j $net] && [free wire $other $i $j $net]} {
+        set spaced 1
+        if {[info exists last_via($node)]} {
+            lassign $last_via($node) vx vy
+            if {abs([lindex $xs $i] - $vx) < $via_pitch - 1e-6 && abs([lindex $ys $j] - $vy) < $via_pitch - 1e-6} {
+                set spaced 0
+            }
+        }
+        if {$spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
             lappend neighbours "$other,$i,$j" $via_cost
         }
         foreach {next step} $neighbours {
@@ -279,6 +296,13 @@ proc ::gusset::route::search {net sources targets} {
             if {![info exists cost($next)] || $total < $cost($next) - 1e-9} {
                 set cost($next) $total
                 set from($next) $node
+                if {[lindex [split $next ,] 0] ne $name} {
+                    set last_via($next) [list [lindex $xs $i] [lindex $ys $j]]
+                } elseif {[info exists last_via($node)]} {
+                    set last_via($next) $last_via($node)
+                } else {
+                    unset -nocomplain last_via($next)
+                }
                 set key [expr {int(round($total / $unit))}]
                 lappend bucket($key) $next
                 if {$key > $top} {set top $key}
@@ -559,12 +583,13 @@ proc ::gusset::route::fill_notches {name nets} {
                 lassign $shape other x1 y1 x2 y2 owner
                 if {$other eq $name && $owner eq $net} {lappend rects [list $x1 $y1 $x2 $y2]}
             }
-            set strips [::gusset::union_rects $rects]
-            set count [llength $strips]
+            set strips $rects
+            set rects [lsort -unique $rects]
+            set count [llength $rects]
             for {set i 0} {$i < $count} {incr i} {
-                lassign [lindex $strips $i] ax1 ay1 ax2 ay2
+                lassign [lindex $rects $i] ax1 ay1 ax2 ay2
                 for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                    lassign [lindex $strips $j] bx1 by1 bx2 by2
+                    lassign [lindex $rects $j] bx1 by1 bx2 by2
                     set gap_x [expr {max($ax1, $bx1) - min($ax2, $bx2)}]
                     set gap_y [expr {max($ay1, $by1) - min($ay2, $by2)}]
                     if {$gap_x >= $spacing - 1e-6 || $gap_y >= $spacing - 1e-6} continue
@@ -585,7 +610,10 @@ proc ::gusset::route::fill_notches {name nets} {
                     }
 
                     # skip a gap that other pieces of the net already fill
-                    lassign $full fx1 fy1 fx2 fy2
+                    set raw [list [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+                    if {$gap_x <= 1e-6} {lset raw 0 [expr {max($ax1, $bx1)}]; lset raw 2 [expr {min($ax2, $bx2)}]}
+                    if {$gap_y <= 1e-6} {lset raw 1 [expr {max($ay1, $by1)}]; lset raw 3 [expr {min($ay2, $by2)}]}
+                    lassign $raw fx1 fy1 fx2 fy2
                     set inside {}
                     foreach strip $strips {
                         lassign $strip sx1 sy1 sx2 sy2
@@ -597,6 +625,7 @@ proc ::gusset::route::fill_notches {name nets} {
                     }
                     set covered [expr {[llength $inside] ? [union_area $inside] : 0.0}]
                     if {$covered >= ($fx2 - $fx1) * ($fy2 - $fy1) - 1e-6} continue
+                    lassign $full fx1 fy1 fx2 fy2
 
                     if {$gap_x <= 1e-6 && $gap_y > 1e-6 && $fx2 - $fx1 < $width - 1e-6} {
                         set middle [expr {($fx1 + $fx2) / 2.0}]
@@ -624,13 +653,16 @@ proc ::gusset::route::fill_notches {name nets} {
                         set x2 [expr {ceil($x2 / $grid - 1e-6) * $grid}]
                         set y2 [expr {ceil($y2 / $grid - 1e-6) * $grid}]
                         if {$x2 - $x1 < 1e-6 || $y2 - $y1 < 1e-6} continue
+                        # a bridge as narrow as its gap is fine; across the gap it needs the wire width
+                        if {$gap_x <= 1e-6 && $x2 - $x1 < $width - 1e-6} continue
+                        if {$gap_y <= 1e-6 && $y2 - $y1 < $width - 1e-6} continue
                         if {[clear $name $x1 $y1 $x2 $y2 $net]} {
                             set placed 1
                             break
                         }
                     }
                     if {!$placed} {
-                        error "gusset synth: a $name gap of net $net near [format %.3f,%.3f [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}]] is under the spacing and cannot be filled"
+                        error "gusset synth: a $name gap of net $net between [format {%.3f %.3f %.3f %.3f} $ax1 $ay1 $ax2 $ay2] and [format {%.3f %.3f %.3f %.3f} $bx1 $by1 $bx2 $by2] is under the spacing and cannot be filled"
                     }
                     add $name $x1 $y1 $x2 $y2 $net fill
                     incr added

@@ -154,7 +154,9 @@ proc ::gusset::command_rules {args} {
             if {[llength $args] != 2} {
                 return -code error -errorcode {GUSSET RULES USAGE} $usage
             }
+            set ::gusset::kit ""
             ::gusset::rules_load [lindex $args 1]
+            set ::gusset::kit [file normalize [lindex $args 1]]
             return
         }
         default {

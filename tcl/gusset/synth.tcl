@@ -36,7 +36,8 @@ proc ::gusset::command_synth {args} {
     set started [tcl::clock::milliseconds]
     set layout [synth_plan $netlist $template]
     synth_draw $cell $netlist $template $layout [dict get $options -out]
-    puts [format "gusset synth: %s done in %.1f s" $cell [expr {([tcl::clock::milliseconds] - $started) / 1000.0}]]
+    set seconds [expr {([tcl::clock::milliseconds] - $started) / 1000.0}]
+    synth_report $cell $netlist $template $layout [dict get $options -out] $seconds
     return $layout
 }
 
@@ -57,20 +58,45 @@ proc ::gusset::synth_plan {netlist template} {
 
     # stages and columns
     set stages [stages_of [dict get $netlist devices]]
-    set rows [place_columns $stages]
+    set rows [place_columns $stages [dict get $netlist notes dynamic]]
+    # x of every slot: a column step inside a chain, and exactly Act_b of
+    # Activ between the contacts on both sides of a break
+    set break_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_c] + [rule Act_b]}]
+    set offsets [dict create n {} p {}]
+    set last_offset 0.0
+    foreach type {n p} {
+        set previous ""
+        set offset 0.0
+        foreach slot [dict get $rows $type] {
+            lassign $slot kind column
+            if {$previous ne ""} {
+                lassign $previous previous_kind previous_column
+                set delta [expr {$column - $previous_column}]
+                if {$kind eq "contact" && $previous_kind eq "contact"} {
+                    set offset [expr {$offset + $break_pitch + ($delta - 2) * $step}]
+                } else {
+                    set offset [expr {$offset + $delta * $step}]
+                }
+            } else {
+                set offset [expr {$column * $step}]
+            }
+            dict lappend offsets $type $offset
+            set previous $slot
+            set last_offset [expr {max($last_offset, $offset)}]
+        }
+    }
+    set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
+    set width_needed [expr {2 * $margin + $last_offset}]
+    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
+    set width [expr {$sites * $site}]
+    # centre the columns in the cell
+    set x_left [snap_down [expr {($width - $last_offset) / 2.0}]]
     set last_column 0
     foreach type {n p} {
         foreach slot [dict get $rows $type] {
             set last_column [expr {max($last_column, [lindex $slot 1])}]
         }
     }
-    set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
-    set x_left [snap_up $margin]
-    set width_needed [expr {$x_left + $last_column * $step + $margin}]
-    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
-    set width [expr {$sites * $site}]
-    # centre the columns in the cell
-    set x_left [snap_down [expr {($width - $last_column * $step) / 2.0}]]
 
     # device widths against the template
     set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
@@ -102,10 +128,10 @@ proc ::gusset::synth_plan {netlist template} {
     set contacts {}
     set gates [dict create]
     foreach type {n p} {
-        foreach slot [dict get $rows $type] {
+        foreach slot [dict get $rows $type] offset [dict get $offsets $type] {
             set kind [lindex $slot 0]
             set column [lindex $slot 1]
-            set x [expr {$x_left + $column * $step}]
+            set x [expr {$x_left + $offset}]
             if {$kind eq "contact"} {
                 lassign $slot - - net device_width
                 if {$type eq "n"} {
@@ -119,7 +145,7 @@ proc ::gusset::synth_plan {netlist template} {
             } else {
                 set device [lindex $slot 2]
                 lappend devices [list $type $column $x $device]
-                dict lappend gates $column [list $type [dict get $device g] [dict get $device w]]
+                dict lappend gates $column [list $type [dict get $device g] [dict get $device w] $x]
             }
         }
     }
@@ -130,7 +156,7 @@ proc ::gusset::synth_plan {netlist template} {
     set gate_contacts {}
     set polys {}
     dict for {column entries} $gates {
-        set x [expr {$x_left + $column * $step}]
+        set x [lindex $entries 0 3]
         set nets [lsort -unique [lmap entry $entries {lindex $entry 1}]]
         set near [dict create]
         foreach entry $entries {
@@ -144,8 +170,9 @@ proc ::gusset::synth_plan {netlist template} {
             }
         }
         if {[llength $nets] == 1} {
-            set y [expr {[dict exists $near n] ? [dict get $near n] : [dict get $near p]}]
-            lappend gate_contacts [list $x $y [lindex $nets 0]]
+            set side [expr {[dict exists $near n] ? "n" : "p"}]
+            set y [dict get $near $side]
+            lappend gate_contacts [list $x $y [lindex $nets 0] $side]
             foreach type [dict keys $edge] {
                 lappend polys [list $x [dict get $edge $type] $y]
             }
@@ -155,7 +182,7 @@ proc ::gusset::synth_plan {netlist template} {
             }
             foreach entry $entries {
                 set type [lindex $entry 0]
-                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1]]
+                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1] $type]
                 lappend polys [list $x [dict get $edge $type] [dict get $near $type]]
             }
         }
@@ -219,46 +246,74 @@ proc ::gusset::synth_route {netlist template plan} {
         dict set holding $node [expr {$gate + $diffusion}]
     }
 
-    # Route with the rule spacing first, then widen the clock distance of
-    # every node whose routed coupling breaks f_dist, for a fixed count of passes.
-    set distances [dict create]
-    foreach node $dynamic {dict set distances $node [rule M1_b]}
-    for {set pass 1} {$pass <= 6} {incr pass} {
-        if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {if {![info exists ::wfix]} {set route::coupling_weight [expr {0.02 * 2 ** ($pass - 1)}]}}}}}
+    # Route at the rule spacing with a cost for running beside the clock,
+    # measure each node's disturbance, and route again with a wider clock
+    # spacing for the nodes above f_dist, a fixed count of times. The pass
+    # with the smallest worst disturbance is kept.
+    set spacing_now [dict create]
+    foreach node $dynamic {dict set spacing_now $node [rule M1_b]}
+    set kept ""
+    for {set pass 1} {$pass <= 4} {incr pass} {
         set special {}
         if {$clock_net ne ""} {
-            dict for {node distance} $distances {lappend special [list $node $clock_net $distance]}
+            dict for {node distance} $spacing_now {lappend special [list $node $clock_net $distance]}
         }
-        set plan [synth_route_pass $netlist $template $plan $layers $special]
-        set failing 0
-        set coupling_report [dict create]
-        foreach node $dynamic {
-            if {$clock_net eq ""} {
-                dict set coupling_report $node [list [dict get $distances $node] [expr {[dict get $holding $node] + [wire_capacitance $route::shapes $node]}] 0.0 0.0]
-                continue
-            }
-            set coupled 0.0
-            foreach name {m1 m2} {
-                set coefficient [list [rule cap.$name.sidewall] [rule cap.$name.sidewall.offset]]
-                lassign [clock_coupling $route::shapes $name $node $clock_net $coefficient] af run
-                set coupled [expr {$coupled + $af}]
-            }
-            set node_ff [expr {[dict get $holding $node] + [wire_capacitance $route::shapes $node]}]
-            set share [expr {$coupled / 1000.0 / ($coupled / 1000.0 + $node_ff)}]
-            dict set coupling_report $node [list [dict get $distances $node] $node_ff $coupled $share]
-            if {$share > $f_dist + 1e-9} {
-                incr failing
-                dict set distances $node [expr {[dict get $distances $node] + [rule grid] * 10}]
+        set route::coupling_weight [expr {0.02 * 2 ** ($pass - 1)}]
+        if {[catch {synth_route_pass $netlist $template $plan $layers $special} result]} {
+            if {$kept eq ""} {error $result}
+            puts "gusset synth: pass $pass stopped ($result); pass [dict get $kept pass] is kept"
+            break
+        }
+        set report [disturbance_report $result $dynamic $clock_net $holding $spacing_now $f_dist]
+        set worst 0.0
+        set again 0
+        dict for {node entry} $report {
+            set worst [expr {max($worst, [dict get $entry dv_share])}]
+            if {[dict get $entry dv_share] > $f_dist + 1e-9} {
+                dict set spacing_now $node [expr {[dict get $spacing_now $node] + 10 * [rule grid]}]
+                set again 1
             }
         }
-        if {[info exists ::env(GUSSET_DEBUG)]} {puts "pass $pass: $coupling_report"}
-        if {!$failing} break
+        if {$kept eq "" || $worst < [dict get $kept worst] - 1e-9} {
+            set kept [dict create pass $pass worst $worst plan $result report $report shapes $route::shapes]
+        }
+        if {!$again || $clock_net eq ""} break
     }
-    if {$failing} {
-        error "gusset synth: the clock disturbs $failing dynamic node(s) above f_dist after $pass passes: $coupling_report"
-    }
-    dict set plan distances $coupling_report
+    set plan [dict get $kept plan]
+    set route::shapes [dict get $kept shapes]
+    set report [dict get $kept report]
+    dict set plan distances $report
     return $plan
+}
+
+# Each dynamic node's clock coupling on the routed cell, with the clock
+# distance that a clock wire along its longest wire would need.
+proc ::gusset::disturbance_report {plan dynamic clock_net holding spacing f_dist} {
+    set shapes [dict get $plan shapes]
+    set report [dict create]
+    foreach node $dynamic {
+        set node_ff [expr {[dict get $holding $node] + [wire_capacitance $shapes $node]}]
+        set coupled 0.0
+        set run 0.0
+        foreach shape $shapes {
+            lassign $shape name x1 y1 x2 y2 net
+            if {$net eq $node && $name in {m1 m2}} {
+                set run [expr {max($run, $x2 - $x1, $y2 - $y1)}]
+            }
+        }
+        set d_clk 0.0
+        foreach {name rule_spacing} [list m1 [rule M1_b] m2 [rule Mn_b]] {
+            set coefficient [list [rule cap.$name.sidewall] [rule cap.$name.sidewall.offset]]
+            set d_clk [expr {max($d_clk, [clock_distance $node_ff $run $coefficient $f_dist $rule_spacing])}]
+            if {$clock_net ne ""} {
+                set coupled [expr {$coupled + [lindex [clock_coupling $shapes $name $node $clock_net $coefficient] 0]}]
+            }
+        }
+        set share [expr {$coupled / 1000.0 / ($coupled / 1000.0 + $node_ff)}]
+        dict set report $node [dict create d_clk $d_clk run $run spacing [dict get $spacing $node] \
+            holding_ff [dict get $holding $node] node_ff $node_ff coupled_af $coupled dv_share $share]
+    }
+    return $report
 }
 
 proc ::gusset::synth_route_pass {netlist template plan layers special} {
@@ -274,8 +329,12 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
 
     # grid lines
     set xlines {}
-    for {set column -1} {$column <= [dict get $plan columns] + 1} {incr column} {
-        lappend xlines [fmt [expr {[dict get $plan x_left] + $column * $step}]]
+    foreach contact [dict get $plan contacts] {
+        set x [lindex $contact 2]
+        lappend xlines [fmt $x] [fmt [expr {$x - $step}]] [fmt [expr {$x + $step}]]
+    }
+    foreach pad [dict get $plan gate_contacts] {
+        lappend xlines [fmt [lindex $pad 0]]
     }
     for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
         lappend xlines [fmt $x]
@@ -325,10 +384,19 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
         lappend fixed [concat $rect $net]
         dict lappend terminals $net [list $rect]
     }
+    # gate pads reach the minimum area on their own, away from their devices
     set pad_half_y [expr {[rule Cnt_a] / 2.0}]
+    set pad_length [snap_up [expr {max([rule Cnt_a], [rule M1_d] / (2 * $contact_half))}]]
     foreach pad [dict get $plan gate_contacts] {
-        lassign $pad x y net
-        set rect [list m1 [expr {$x - $contact_half}] [expr {$y - $pad_half_y}] [expr {$x + $contact_half}] [expr {$y + $pad_half_y}]]
+        lassign $pad x y net side
+        if {$side eq "n"} {
+            set y1 [expr {$y - $pad_half_y}]
+            set y2 [expr {$y1 + $pad_length}]
+        } else {
+            set y2 [expr {$y + $pad_half_y}]
+            set y1 [expr {$y2 - $pad_length}]
+        }
+        set rect [list m1 [expr {$x - $contact_half}] $y1 [expr {$x + $contact_half}] $y2]
         lappend fixed [concat $rect $net]
         dict lappend terminals $net [list $rect]
     }
@@ -580,9 +648,12 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
         incr index
     }
 
-    # boundary and output
+    # boundary, abstract properties and output
     box 0 0 [um $width] [um $height]
     property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite gs_slice
+    property LEFsymmetry "X Y"
     select top cell
     set here [pwd]
     cd $mag_dir
@@ -590,4 +661,34 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     writeall force
     cd $here
     gds write [file join [file normalize [file join $out gds]] $cell.gds]
+    file mkdir [file join $out lef]
+    lef write [file join [file normalize [file join $out lef]] $cell.lef]
+}
+
+# Write and print the cell report.
+proc ::gusset::synth_report {cell netlist template plan out seconds} {
+    set lines {}
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    lappend lines "# generated by: gusset synth $cell [dict get $netlist path]"
+    lappend lines [format "cell %s: %.2f x %.2f um, %.2f um2, %d devices, %d sites" $cell $width $height \
+        [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
+    set f_dist [dict get $template f_dist]
+    if {[dict size [dict get $plan distances]]} {
+        lappend lines [format "%-8s %7s %8s %8s %9s %9s %7s  %s" node d_clk_um run_um C_n_fF coupled_aF spacing dV/VDD result]
+        dict for {node entry} [dict get $plan distances] {
+            set share [dict get $entry dv_share]
+            lappend lines [format "%-8s %7.3f %8.3f %8.3f %9.1f %9.3f %7.4f  %s" $node [dict get $entry d_clk] \
+                [dict get $entry run] [dict get $entry node_ff] [dict get $entry coupled_af] \
+                [dict get $entry spacing] $share [expr {$share <= $f_dist + 1e-9 ? "within f_dist" : "above f_dist $f_dist"}]]
+        }
+    } else {
+        lappend lines "no dynamic nodes"
+    }
+    lappend lines [format "synthesis time %.1f s" $seconds]
+    file mkdir [file join $out reports]
+    set channel [open [file join $out reports $cell.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join [lrange $lines 1 end] \n]
 }

@@ -1,0 +1,22 @@
+# cell build session
+lappend auto_path [file join [pwd] tcl]
+package require gusset
+
+# read settings from the environment
+set kit $env(GUSSET_KIT)
+set cells $env(GUSSET_CELLS)
+set template [expr {[info exists env(GUSSET_TEMPLATE)] ? $env(GUSSET_TEMPLATE) : "template/slice.tcl"}]
+set out [expr {[info exists env(GUSSET_OUT)] ? $env(GUSSET_OUT) : "build"}]
+
+set status 0
+if {[catch {
+    gusset rules load $kit
+    foreach cell $cells {
+        puts "gusset: synthesising $cell"
+        gusset synth $cell cells/$cell.spice -template $template -out $out
+    }
+} message]} {
+    puts stderr "gusset: $message"
+    set status 1
+}
+exit $status
