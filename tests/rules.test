@@ -505,7 +505,7 @@ test rules-7.13 {a nominal coupling line given twice aborts} kit {
     set second [lineof $file {allm1 metal1 28.5}]
     set msg [try_load $kit]
     list [names $msg $file $first,$second cap.m1.sidewall 9.9,28.5] $msg
-} [list 1 "gusset rules: [kitfile mini-twice extract]:31,44: cap.m1.sidewall: 9.9,28.5: nominal line \"defaultsidewall allm1 metal1 ...\" given 2 times"]
+} [list 1 "gusset rules: [kitfile mini-twice extract]:[lineof [file join $cases mini-extract.tech] {allm1 metal1 9.9}],[lineof [file join $cases mini-extract.tech] {allm1 metal1 28.5}]: cap.m1.sidewall: 9.9,28.5: nominal line \"defaultsidewall allm1 metal1 ...\" given 2 times"]
 
 test rules-7.14 {capacitance units other than microns abort} kit {
     set kit [kit mini-units extract from mini-extract.tech extract edit {"units\tmicrons" "units\tlambda"}]

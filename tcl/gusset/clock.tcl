@@ -20,12 +20,12 @@ proc ::gusset::device_capacitance {kit} {
         }
         dict set values $key $value
     }
-    # F/m2 is 1e3 fF/um2 and F/m is 1e6 fF/um
+    # F/m2 is 1e3 fF/um2 and F/m is 1e9 fF/um
     return [dict create \
         oxide [expr {[dict get $values epsroxo] * 8.8541878e-12 / [dict get $values toxo] * 1e3}] \
         bottom [expr {[dict get $values cjorbot] * 1e3}] \
-        sidewall [expr {[dict get $values cjorsti] * 1e6}] \
-        gate_edge [expr {[dict get $values cjorgat] * 1e6}]]
+        sidewall [expr {[dict get $values cjorsti] * 1e9}] \
+        gate_edge [expr {[dict get $values cjorgat] * 1e9}]]
 }
 
 # Smallest spacing from a clock wire that keeps the disturbance of a node

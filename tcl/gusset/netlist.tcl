@@ -42,6 +42,8 @@ proc ::gusset::netlist_read {path} {
     }
 
     set cell ""
+    set subckt_where $path
+    set where_of [dict create]
     set ports {}
     set devices {}
     set notes [dict create clock "" stages {} dynamic {} outputs {}]
@@ -61,6 +63,7 @@ proc ::gusset::netlist_read {path} {
                 clock {
                     if {[llength $words] != 3} {error "$where: expected \"*@ clock PORT\""}
                     dict set notes clock [lindex $words 2]
+                    dict set where_of clock $where
                 }
                 stage {
                     if {[llength $words] != 5} {error "$where: expected \"*@ stage NAME KIND OUTPUT\""}
@@ -69,10 +72,12 @@ proc ::gusset::netlist_read {path} {
                         error "$where: unknown stage kind \"$kind\""
                     }
                     dict lappend notes stages [lrange $words 2 4]
+                    dict set where_of stage,[lindex $words 2] $where
                 }
                 dynamic {
                     if {[llength $words] != 3} {error "$where: expected \"*@ dynamic NET\""}
                     dict lappend notes dynamic [lindex $words 2]
+                    dict set where_of dynamic,[lindex $words 2] $where
                 }
                 output {
                     if {[llength $words] != 4} {error "$where: expected \"*@ output PORT static\""}
@@ -90,6 +95,7 @@ proc ::gusset::netlist_read {path} {
                 set cell [lindex $words 1]
                 set ports [lrange $words 2 end]
                 set inside 1
+                set subckt_where $where
             }
             .ends {
                 set inside 0
@@ -107,12 +113,12 @@ proc ::gusset::netlist_read {path} {
         }
     }
     if {$cell eq ""} {error "gusset synth: $path holds no .subckt"}
-    if {$inside} {error "gusset synth: $path: .subckt $cell has no .ends"}
-    if {![llength $devices]} {error "gusset synth: $path: .subckt $cell has no devices"}
+    if {$inside} {error "$subckt_where: .subckt $cell has no .ends"}
+    if {![llength $devices]} {error "$subckt_where: .subckt $cell has no devices"}
 
     # ports and annotations name real nets
     foreach supply {VDD VSS VNW VSUB} {
-        if {$supply ni $ports} {error "gusset synth: $path: .subckt $cell has no port $supply"}
+        if {$supply ni $ports} {error "$subckt_where: .subckt $cell has no port $supply"}
     }
     set nets [lsort -unique [concat $ports {*}[lmap device $devices {
         list [dict get $device d] [dict get $device g] [dict get $device s]
@@ -121,18 +127,18 @@ proc ::gusset::netlist_read {path} {
         list [dict get $device d] [dict get $device g] [dict get $device s]
     }]]
     foreach port $ports {
-        if {$port ni $used} {error "gusset synth: $path: port \"$port\" reaches no device"}
+        if {$port ni $used} {error "$subckt_where: port \"$port\" reaches no device"}
     }
     set clock [dict get $notes clock]
     if {$clock ne "" && $clock ni $ports} {
-        error "gusset synth: $path: clock \"$clock\" is not a port"
+        error "[dict get $where_of clock]: clock \"$clock\" is not a port"
     }
     foreach net [dict get $notes dynamic] {
-        if {$net ni $nets} {error "gusset synth: $path: dynamic node \"$net\" is not a net"}
+        if {$net ni $nets} {error "[dict get $where_of dynamic,$net]: dynamic node \"$net\" is not a net"}
     }
     foreach stage [dict get $notes stages] {
         if {[lindex $stage 2] ni $nets} {
-            error "gusset synth: $path: stage [lindex $stage 0] output \"[lindex $stage 2]\" is not a net"
+            error "[dict get $where_of stage,[lindex $stage 0]]: stage [lindex $stage 0] output \"[lindex $stage 2]\" is not a net"
         }
     }
     return [dict create cell $cell ports $ports devices $devices nets $nets notes $notes path $path]

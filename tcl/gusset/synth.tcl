@@ -592,9 +592,10 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
 
     # guard strips and NWell
     set tap_half [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c]}]
-    set strip_edge [expr {[rule Act_b] / 2.0}]
+    # The ptap strip runs to both sides, so that abutted strips and their
+    # pSD merge instead of leaving a pSD gap under pSD_b.
     set y [dict get $template ptap_y]
-    paint_rect psubdiff $strip_edge [expr {$y - $tap_half}] [expr {$width - $strip_edge}] [expr {$y + $tap_half}]
+    paint_rect psubdiff 0 [expr {$y - $tap_half}] $width [expr {$y + $tap_half}]
     set y [dict get $template ntap_y]
     set strip_edge [expr {max([rule Act_b] / 2.0, [rule NW_e])}]
     paint_rect nsubdiff $strip_edge [expr {$y - $tap_half}] [expr {$width - $strip_edge}] [expr {$y + $tap_half}]

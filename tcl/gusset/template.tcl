@@ -82,7 +82,7 @@ proc ::gusset::template_compute {pitch site guard {nmos_share 0.4}} {
     set pin_pitch [expr {$pitch / 12.0}]
     set pin_tracks {}
     for {set j 1} {$j < 12} {incr j} {
-        lappend pin_tracks [fmt [expr {$j * $pin_pitch}]]
+        lappend pin_tracks [fmt [snap_down [expr {$j * $pin_pitch}]]]
     }
 
     set result [dict create \
@@ -153,6 +153,28 @@ proc ::gusset::template_read {path} {
         dict set result $key [$interp eval [list set slice($key)]]
     }
     interp delete $interp
+
+    # every recorded key must be there, numbers as numbers
+    foreach key {pitch site rail_width pad_width pad_height track_width ptap_y ptap_bottom ptap_top
+            vsub_track_y psd_low clock_track_y nmos_bottom nmos_top nwell_y pmos_bottom pmos_top
+            psd_high ntap_y ntap_bottom ntap_top vnw_track_y pin_pitch pin_grid column f_dist} {
+        if {![dict exists $result $key]} {
+            error "gusset: template file $path: no value for $key"
+        }
+        if {![string is double -strict [dict get $result $key]]} {
+            error "gusset: template file $path: $key is \"[dict get $result $key]\", not a number"
+        }
+    }
+    foreach key {guard pin_tracks} {
+        if {![dict exists $result $key]} {
+            error "gusset: template file $path: no value for $key"
+        }
+    }
+    foreach track [dict get $result pin_tracks] {
+        if {![string is double -strict $track]} {
+            error "gusset: template file $path: pin track \"$track\" is not a number"
+        }
+    }
     variable template $result
     return $result
 }

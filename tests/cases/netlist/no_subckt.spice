@@ -1,0 +1,2 @@
+* comments only, no .subckt
+* gs_case A Y VDD VSS VNW VSUB
