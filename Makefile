@@ -5,25 +5,29 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := gs_xor2_x1 gs_dfftspc_r_x1
 BUILD ?= build
+TIMED := tclsh flow/timed.tcl
+# Magic echoes every box move
+QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
 .PHONY: all cells template test unit signoff clean
 
 all: cells
 
 cells:
-	GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) $(MAGIC) flow/cells.tcl </dev/null
+	@$(TIMED) $(QUIET) cells env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) $(MAGIC) flow/cells.tcl
 
 template:
-	GUSSET_KIT=$(KIT) $(MAGIC) flow/template.tcl </dev/null
+	@$(TIMED) $(QUIET) template env GUSSET_KIT=$(KIT) $(MAGIC) flow/template.tcl
 
-unit:
-	tclsh tests/all.tcl
-	GUSSET_KIT=$(KIT) $(MAGIC) tests/magic.tcl </dev/null
-
-test: cells unit signoff
+unit: cells
+	@$(TIMED) unit-tcl tclsh tests/all.tcl
+	@$(TIMED) $(QUIET) unit-magic env GUSSET_KIT=$(KIT) $(MAGIC) tests/magic.tcl
 
 signoff:
-	signoff run signoff/gusset.toml
+	@$(TIMED) signoff signoff run signoff/gusset.toml
+
+test: unit
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,111 @@
+Design review
+=============
+
+Each finding below was raised against the plan before the first cell was drawn. The table gives the
+case that fails without the fix, how bad it is, what the project does about it, and the test or run
+that covers it. A finding whose part is not built yet names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Loading the stock kit aborts, because the Metal1 sidewall offset is negative, Act_d and
+       Mn_d are areas off the grid, Cnt_c_sram is an off-grid length and LBE_h has no value.
+     - blocks all
+     - Every key that gusset uses has a kind. Only lengths that gusset draws are grid-checked, an
+       offset may be negative while spacing plus offset stays positive, and "No value" is kept as
+       no value.
+     - ``tests/rules.test``: the stock kit loads, M1_b of 0.177 and "0.18um" abort, an offset that
+       makes spacing plus offset zero aborts and one just inside loads.
+   * - R2
+     - A slice that holds both word-clock and bit-clock registers shorts CLK to CLK/4 through its
+       one Metal2 clock strap.
+     - shorts
+     - One clock net for each slice, and every register on CLK with a one-in-four enable.
+     - ``gusset tile`` (not built): a slice plan with two clock nets must abort, and routed LVS.
+   * - R3
+     - A register output that floats while CLK is low picks up the clock through a Metal3 wire
+       routed over the clock strap.
+     - silent corruption
+     - The register ends in a static output stage (``cells/gs_dfftspc_r_x1.spice``). Latch outputs
+       are annotated as dynamic. ``gusset synth`` reports the clock coupling of every dynamic node.
+     - Cell report of ``make``. The block's obstruction, spacing and coupling check come with
+       ``gusset tile`` and ``checks/coupling`` (not built).
+   * - R4
+     - The chain check rejects the thesis's single-latch chains, and an inverter added to the
+       block netlist can never break a parity.
+     - fault cannot bite
+     - Chain rules as the thesis gives them, stages derived from the transistor netlists, and the
+       parity fault planted inside the register.
+     - ``gusset chain check`` and its cases (not built).
+   * - R5
+     - Pins routed on the dense wiring grid never land on the 0.42 um Metal1 tracks and the 0.48 um
+       x grid.
+     - every cell fails
+     - Pins are drawn first, on a recorded pin track at an x on the 0.48 um grid. Internal nets are
+       routed afterwards.
+     - ``tests/pins.test`` on every built cell's LEF. The template checker follows with the next
+       cells.
+   * - R6
+     - The fmax search never simulates its bounds, so a dead block reports the low end as fmax.
+     - false figures
+     - Both ends are simulated first, LOAD clears ERR, and inj_caught needs ERR low before the
+       pulse and high after it.
+     - Proof bench and its stuck-ERR patch (not built).
+   * - R7
+     - The NMOS-like n-latch's output rises while it holds, and its ratioed high level at ss and
+       125 C may fall outside 10 % of the rail.
+     - logic check fails
+     - ``precharge`` and ``levels`` for both latches, from an ss run at 125 C.
+     - signoff logic on the latches (not drawn yet).
+   * - R8
+     - CI runs 120 minutes, and decks in a fresh folder with an empty HOME find no PSP models.
+     - CI fails
+     - CI must end within 60 minutes on 2 cores and prints each step's time. Every deck loads the
+       OSDI models itself.
+     - ``.ci/run`` on a clean clone with an empty HOME. ``bench/schematic.tcl`` loads the models in
+       its own decks.
+   * - R9
+     - The 125 C hold limit is measured only at tt and ss, while the fast process leaks most.
+     - datasheet too optimistic
+     - The project's own hold run adds ff at 1.32 V and 125 C.
+     - Hold bench (not built).
+   * - R10
+     - A 320-clock proof at 4 GHz takes 36 minutes and the full bisection about 70 CPU-hours.
+     - CI far over time
+     - An OpenSTA bracket, eight-word patterns and a time step tied to the period.
+     - CI step times, once the proof exists.
+   * - R11
+     - signoff's logic check would simulate the two block cells over every vector.
+     - sign-off fails
+     - Binding rows errors and inj_caught at every corner stand in for it.
+     - signoff spec (not built).
+   * - R12
+     - Peak current per GHz taken at each block's own fmax rewards the faster block.
+     - goal cannot fail as meant
+     - Currents are compared at one clock per corner (fcmp_ghz), and power per GHz is its own
+       figure.
+     - Goals ipeak_per_ghz_ratio_tt and _ss (not built).
+   * - R13
+     - Two full guard rings in every slice leave under 1.3 um for both devices.
+     - space
+     - A guard frame for each slice: a ptap1 strip with its VSUB track at the VSS edge and an ntap1
+       strip with its VNW track at the VDD edge. The gap between NMOS and PMOS is not ringed.
+     - ``template/slice.tcl`` and signoff drc and abutment on every drawn cell. The template
+       checker follows.
+   * - S1
+     - A LOAD while the block runs clears ERR but not the checker's history, so the first new bits
+       are compared with old ones and ERR rises on a sound block. Power-up with the lock flag set
+       does the same.
+     - false figures
+     - LOAD must clear the checker's lock and its counter, and the checker must lock again only
+       after the pipeline and seven history bits hold data from after LOAD. The proof bench must
+       apply a second LOAD while the block runs.
+     - Not built yet. The rule is in ``doc/block.md`` and the case is on ``signoff/pending`` as
+       ``miss:block:load-while-running``.
