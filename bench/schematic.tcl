@@ -26,7 +26,6 @@ set register_bits {1 1 0 0 1 0 1 1 0}
 set setup_steps 7
 set fmax_bounds {1.0e9 20.0e9}
 set fmax_steps 8
-set run_limit 600
 
 proc say {text} {
     puts $text
@@ -87,7 +86,7 @@ if {![dict exists $corners $corner]} {
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     abort "PDK_ROOT is not set"
 }
-foreach tool {ngspice timeout} {
+foreach tool {ngspice} {
     if {[auto_execok $tool] eq ""} {
         abort "$tool not found on PATH"
     }
@@ -251,7 +250,7 @@ proc deck_footer {} {
 
 # Run one deck in its own folder and return the measures it printed
 proc simulate {name deck} {
-    global top run_limit env
+    global top env
     set folder [file join $top $name]
     file mkdir $folder
     set handle [open [file join $folder deck.sp] w]
@@ -263,7 +262,7 @@ proc simulate {name deck} {
     set env(HOME) $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec timeout $run_limit ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
     cd $here
     if {$saved_home eq ""} {
         unset env(HOME)

@@ -2,9 +2,10 @@
 
 The first two cells are sized on their transistor netlists before any layout exists. Both use only
 the kit's 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) at l = 0.13 um, written as the kit's CDL
-writes them (`w`, `l`, `ng` and `m`, with `ng=1` everywhere). Every device stays a single finger:
-no NMOS is wider than 1.2 um, no PMOS wider than 1.19 um, and an NMOS and a PMOS that share a
-gate net add up to less than the 2.39 um that one column of the 5.04 um slice holds.
+writes them (`w`, `l`, `ng` and `m`, with `ng=1` everywhere). Every device stays a single finger.
+The slice template gives the NMOS 1.02 um and the PMOS 1.54 um of height, but wide devices leave
+little room for the gate contacts, pins and wiring between them, so the register keeps its NMOS at
+0.8 um and its PMOS at 1.0 um or less.
 
 The figures below come from the schematic testbench on ngspice 45 with the kit in `$PDK_ROOT`.
 You can repeat any of them with the command named above its table. Each run writes its decks and
@@ -91,30 +92,27 @@ added after QB, so Q equals D and never floats.
 
 | device | stage | gate | drain, source | w (um) | l (um) |
 |---|---|---|---|---|---|
-| MP1 | sample | D | X_PU, VDD | 1.15 | 0.13 |
-| MP2 | sample | CLK | X, X_PU | 1.15 | 0.13 |
+| MP1 | sample | D | X_PU, VDD | 1.00 | 0.13 |
+| MP2 | sample | CLK | X, X_PU | 1.00 | 0.13 |
 | MN1 | sample | D | X, VSS | 0.45 | 0.13 |
 | MP3 | evaluate | CLK | Y, VDD | 0.60 | 0.13 |
-| MN2 | evaluate | X | Y, Y_PD | 1.10 | 0.13 |
-| MN3 | evaluate | CLK | Y_PD, VSS | 1.10 | 0.13 |
-| MP4 | hold | Y | QB, VDD | 1.15 | 0.13 |
-| MN4 | hold | CLK | QB, QB_PD | 0.80 | 0.13 |
-| MN5 | hold | Y | QB_PD, VSS | 0.80 | 0.13 |
-| MP5 | drive | QB | Q, VDD | 1.10 | 0.13 |
-| MN6 | drive | QB | Q, VSS | 0.74 | 0.13 |
+| MN2 | evaluate | X | Y, Y_PD | 0.80 | 0.13 |
+| MN3 | evaluate | CLK | Y_PD, VSS | 0.80 | 0.13 |
+| MP4 | hold | Y | QB, VDD | 0.90 | 0.13 |
+| MN4 | hold | CLK | QB, QB_PD | 0.60 | 0.13 |
+| MN5 | hold | Y | QB_PD, VSS | 0.60 | 0.13 |
+| MP5 | drive | QB | Q, VDD | 1.00 | 0.13 |
+| MN6 | drive | QB | Q, VSS | 0.70 | 0.13 |
 
-The intended columns are MN1 with MP1 (D, 1.60 um), MN3 with MP3 (CLK, 1.70 um), MN5 with MP4
-(Y, 1.95 um) and MN6 with MP5 (QB, 1.84 um). MP2, MN2 and MN4 have no partner of the same gate in
-their own stage. If MP2 shares a clock column with either clocked NMOS, the worst sum is 2.25 um
-(MP2 with MN3). The devices of each series stack have equal widths, for the same reason as in the
-XOR.
-
-The two series PMOS of the p-latch are as wide as any device in the cell, because X rising through
-them limits the setup time for a falling D. The evaluate stack is wide so that Y falls well before the n-latch
-stack has pulled QB far, which keeps the usual TSPC output glitch small. The clocked NMOS sits at
-the foot of the evaluate stack and at the top of the hold stack. Both other orders were simulated
-on an earlier sizing. Swapping the evaluate stack shortened the falling clock-to-Q but lengthened
-both setup times, and swapping the hold stack lengthened the rising clock-to-Q.
+The devices of each series stack have equal widths, so that each stack can be drawn as one strip.
+The two series PMOS of the p-latch are the widest devices of the sample stage, because X rising
+through them limits the setup time for a falling D. The evaluate stack is wider than the hold
+stack, so that Y falls well before the n-latch stack has pulled QB far, which keeps the usual TSPC
+output glitch small. The clocked NMOS sits at the foot of the evaluate stack and at the top of the
+hold stack. Both other orders were simulated on an earlier, wider sizing. Swapping the evaluate
+stack shortened the falling clock-to-Q but lengthened both setup times, and swapping the hold stack
+lengthened the rising clock-to-Q. The earlier sizing (evaluate stack 1.10 um, p-latch PMOS 1.15 um)
+was about 8 % faster, but it left no free pin track between the NMOS and PMOS rows.
 
 ### Testbench conditions
 
@@ -144,21 +142,22 @@ and then bisects for eight steps, which resolves 0.074 GHz.
 | figure | tt, 1 GHz | tt kit | ss, 0.5 GHz | ss kit |
 |---|---|---|---|---|
 | Q right after each rising edge | 9 of 9 | 9 of 9 | 9 of 9 | 9 of 9 |
-| clock-to-Q, Q rising (ps) | 84.5 | 213.0 | 146.4 | 349.0 |
-| clock-to-Q, Q falling (ps) | 114.9 | 191.0 | 195.3 | 318.9 |
-| Q glitch on held edges (% VDD) | 2.3 | | 2.2 | |
-| setup, D rising (ps) | -1.6 | | -14.1 | |
-| setup, D falling (ps) | 72.3 | | 117.2 | |
-| maximum clock (GHz) | 6.49 | | not run | |
+| clock-to-Q, Q rising (ps) | 91.9 | 213.0 | 159.1 | 349.0 |
+| clock-to-Q, Q falling (ps) | 119.2 | 191.0 | 202.9 | 318.9 |
+| Q glitch on held edges (% VDD) | 1.9 | | 1.8 | |
+| setup, D rising (ps) | -4.3 | | -19.5 | |
+| setup, D falling (ps) | 69.5 | | 117.2 | |
+| maximum clock (GHz) | 6.42 | | not run | |
 
 The kit's clock-to-Q includes its internal clock inverters, which see the same slow clock ramp
 (100 ps at tt, 200 ps at ss). A negative setup for a rising D is expected, because the p-latch
 NMOS can still pull X low just after the edge. At the maximum clock the register fails first on a
 falling D, which has only a quarter period to raise X through the two series PMOS.
 
-The bench also accepts the ff corner (mos_ff, 1.32 V, 125 C, 1 GHz). Both cells pass there, with a
-worst XOR delay of 91.1 ps (kit 94.6 ps) and a register clock-to-Q of 63.0 ps rising and 80.6 ps
-falling (kit 150.0 ps and 142.8 ps).
+The bench also accepts the ff corner (mos_ff, 1.32 V, 125 C, 1 GHz). Both cells pass there. The
+XOR's worst delay is 91.1 ps (kit 94.6 ps), and the register's clock-to-Q is 69.1 ps rising and
+85.0 ps falling (kit 150.0 ps and 142.8 ps), with setup times of -1.6 ps (D rising) and 47.7 ps
+(D falling).
 
 ## Running the testbench
 
@@ -173,5 +172,5 @@ models in subckts of the same name.
 Each ngspice run has its own folder with deck.sp, ngspice.log and ngspice.err. The deck loads the
 kit's PSP models with `pre_osdi` lines from `$PDK_ROOT`, sets one thread, and runs with HOME
 pointed at the run folder, so no personal .spiceinit is read. The script prints its progress and a
-result table, and exits non-zero when ngspice fails or times out, a measure that the result needs is
+result table, and exits non-zero when ngspice fails, a measure that the result needs is
 missing, a logic check fails, or a search bound does not behave as required.
