@@ -215,6 +215,7 @@ proc ::gusset::route::inside {name rects} {
 proc ::gusset::route::search {net sources targets} {
     variable xs
     variable ys
+    variable layer
     variable via_cost
     variable bend_cost
     variable against
@@ -289,7 +290,9 @@ proc ::gusset::route::search {net sources targets} {
             }
         }
         if {$spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
-            lappend neighbours "$other,$i,$j" $via_cost
+            # a via pad pays for its coupling like a wire of its own width
+            set pad_cost [expr {$via_cost + [lindex $layer(m2) 4] * [coupling_cost m2 $net [lindex $xs $i] [lindex $ys $j]]}]
+            lappend neighbours "$other,$i,$j" $pad_cost
         }
         foreach {next step} $neighbours {
             set total [expr {$here + $step}]
@@ -643,6 +646,21 @@ proc ::gusset::route::fill_notches {name nets} {
                         set middle [expr {($fy1 + $fy2) / 2.0}]
                         lappend candidates [list $fx1 [expr {$middle - $width / 2.0}] $fx2 [expr {$middle + $width / 2.0}]]
                         lappend candidates [list $fx1 $ay1 $fx2 $ay2] [list $fx1 $by1 $fx2 $by2]
+                    } else {
+                        # stretch one shape past the other's edge; a later round closes what is left
+                        foreach {p1 q1 p2 q2 r1 s1 r2 s2} [list $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2 \
+                                $bx1 $by1 $bx2 $by2 $ax1 $ay1 $ax2 $ay2] {
+                            if {$r1 >= $p2} {
+                                lappend candidates [list $p2 $q1 [expr {$r1 + $width}] $q2]
+                            } else {
+                                lappend candidates [list [expr {$r2 - $width}] $q1 $p1 $q2]
+                            }
+                            if {$s1 >= $q2} {
+                                lappend candidates [list $p1 $q2 $p2 [expr {$s1 + $width}]]
+                            } else {
+                                lappend candidates [list $p1 [expr {$s2 - $width}] $p2 $q1]
+                            }
+                        }
                     }
                     set grid [::gusset::rule grid]
                     set placed 0
