@@ -88,7 +88,7 @@ test clock-2.3 {disturbance at the raw distance is 0.05} {
 # device capacitance
 
 # Oxide capacitance from the nominal NMOS parameters of the kit's PSP model
-# card (toxo 2.2404e-9 m, epsroxo 3.9), taken by hand from
+# card (toxo 2.2404e-9 m, epsroxo 3.9), copied into this test from
 # libs.tech/ngspice/models/sg13g2_moslv_parm.lib.
 set oxide [expr {3.9 * 8.8541878e-12 / 2.2404e-9 * 1e3}]
 
