@@ -2,7 +2,6 @@
 
 namespace eval ::gusset {
     variable kit ""
-    variable report {}
 }
 
 proc ::gusset::um {value} {
@@ -43,7 +42,6 @@ proc ::gusset::command_synth {args} {
 
 # Columns, geometry rows and the routed wiring, all in um.
 proc ::gusset::synth_plan {netlist template} {
-    variable kit
     set pitch [dict get $template pitch]
     set site [dict get $template site]
     set step [dict get $template column]
@@ -59,6 +57,7 @@ proc ::gusset::synth_plan {netlist template} {
     # stages and columns
     set stages [stages_of [dict get $netlist devices]]
     set rows [place_columns $stages [dict get $netlist notes dynamic]]
+
     # x of every slot: a column step inside a chain, and exactly Act_b of
     # Activ between the contacts on both sides of a break
     set break_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_c] + [rule Act_b]}]
@@ -89,14 +88,9 @@ proc ::gusset::synth_plan {netlist template} {
     set width_needed [expr {2 * $margin + $last_offset}]
     set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
     set width [expr {$sites * $site}]
+
     # centre the columns in the cell
     set x_left [snap_down [expr {($width - $last_offset) / 2.0}]]
-    set last_column 0
-    foreach type {n p} {
-        foreach slot [dict get $rows $type] {
-            set last_column [expr {max($last_column, [lindex $slot 1])}]
-        }
-    }
 
     # device widths against the template
     set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
@@ -117,7 +111,7 @@ proc ::gusset::synth_plan {netlist template} {
         error "gusset synth: PMOS width $pmos_widest um exceeds the template's [fmt $pmos_room] um"
     }
 
-    # gate contact rows
+    # gate contact reach
     set nmos_bottom [dict get $template nmos_bottom]
     set pmos_top [dict get $template pmos_top]
     set contact_reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}]
@@ -191,7 +185,7 @@ proc ::gusset::synth_plan {netlist template} {
 
     set plan [dict create width $width height $pitch x_left $x_left step $step \
         devices $devices contacts $contacts gate_contacts $gate_contacts polys $polys \
-        stages $stages columns $last_column]
+        stages $stages]
     return [synth_route $netlist $template $plan]
 }
 
@@ -546,8 +540,6 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     # fresh cell
     foreach old [glob -nocomplain [file join $mag_dir $cell.mag]] {file delete $old}
     load $cell -silent
-    select top cell
-    catch {delete}
     box 0 0 0 0
     snap internal
 
@@ -659,7 +651,7 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     set here [pwd]
     cd $mag_dir
     save $cell
-    writeall force
+    writeall force $cell {*}[cellname list children $cell]
     cd $here
     gds write [file join [file normalize [file join $out gds]] $cell.gds]
     file mkdir [file join $out lef]
