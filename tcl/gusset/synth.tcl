@@ -49,6 +49,10 @@ proc ::gusset::synth_plan {netlist template} {
         if {abs([dict get $device l] - [rule Gat_a]) > 1e-9} {
             error "[dict get $device where]: device [dict get $device name] has l=[dict get $device l] um; only l=[rule Gat_a] um fits the column grid"
         }
+        set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
+        if {[dict get $device w] < $narrowest - 1e-9} {
+            error "[dict get $device where]: device [dict get $device name] has w=[dict get $device w] um; a contacted device needs at least $narrowest um (Cnt_a + 2 Cnt_c)"
+        }
         if {[dict get $device nf] != 1 || [dict get $device m] != 1} {
             error "[dict get $device where]: device [dict get $device name] has fingers or m; draw them as separate devices"
         }
@@ -171,12 +175,14 @@ proc ::gusset::synth_plan {netlist template} {
                 lappend polys [list $x [dict get $edge $type] $y]
             }
         } else {
-            if {[dict get $near p] - [dict get $near n] < $poly_pad + [rule Gat_b] - 1e-9} {
-                error "gusset synth: column $column has NMOS and PMOS gates on different nets and no room for two contacts"
+            set room [expr {max($poly_pad + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]
+            if {[dict get $near p] - [dict get $near n] < $room - 1e-9} {
+                error "gusset synth: gate column at x [fmt $x] has NMOS and PMOS gates on different nets, and its two contacts need [fmt $room] um where [fmt [expr {[dict get $near p] - [dict get $near n]}]] um is left"
             }
+            # the two pads face each other, so neither is lengthened
             foreach entry $entries {
                 set type [lindex $entry 0]
-                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1] $type]
+                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1] $type plain]
                 lappend polys [list $x [dict get $edge $type] [dict get $near $type]]
             }
         }
@@ -364,9 +370,12 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     lappend fixed [list m2 0 [expr {$y - $track}] $width [expr {$y + $track}] VSUB]
     set y [dict get $template vnw_track_y]
     lappend fixed [list m2 0 [expr {$y - $track}] $width [expr {$y + $track}] VNW]
+    # Cells without a clock keep the clock track free for the slice's strap.
+    set y [dict get $template clock_track_y]
     if {$clock_net ne ""} {
-        set y [dict get $template clock_track_y]
         lappend fixed [list m2 $m2_edge [expr {$y - $track}] [expr {$width - $m2_edge}] [expr {$y + $track}] $clock_net]
+    } else {
+        route::add m2 0 [expr {$y - $track}] $width [expr {$y + $track}] "(clock strap)" keepout
     }
 
     # contacts and gate pads
@@ -382,8 +391,11 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     set pad_half_y [expr {[rule Cnt_a] / 2.0}]
     set pad_length [snap_up [expr {max([rule Cnt_a], [rule M1_d] / (2 * $contact_half))}]]
     foreach pad [dict get $plan gate_contacts] {
-        lassign $pad x y net side
-        if {$side eq "n"} {
+        lassign $pad x y net side shape
+        if {$shape eq "plain"} {
+            set y1 [expr {$y - $pad_half_y}]
+            set y2 [expr {$y + $pad_half_y}]
+        } elseif {$side eq "n"} {
             set y1 [expr {$y - $pad_half_y}]
             set y2 [expr {$y1 + $pad_length}]
         } else {
@@ -502,7 +514,7 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
             set x2 [expr {$x + $tap_width / 2.0}]
             set y1 [expr {$y - $pad1_y / 2.0}]
             set y2 [expr {$y + $pad1_y / 2.0}]
-            set strip_end [expr {max([rule Act_b] / 2.0, $net eq "VNW" ? [rule NW_e] : 0.0) + [rule Cnt_c] + [rule Cnt_a] / 2.0}]
+            set strip_end [expr {[rule Act_b] / 2.0 + [rule Cnt_c] + [rule Cnt_a] / 2.0}]
             set inside [expr {$x1 >= $m1_edge && $x2 <= $width - $m1_edge && $x >= $strip_end - 1e-6 && $x <= $width - $strip_end + 1e-6}]
             if {$inside && $x - $last_x >= $tap_width + [rule M1_b] && [route::via_free $index $j $net] && [route::clear m1 $x1 $y1 $x2 $y2 $net]} {
                 route::via $x $y $net
@@ -519,7 +531,10 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     }
 
     # same-net gaps, then minimum areas
-    set nets [lsort -unique [lmap shape $route::shapes {lindex $shape 5}]]
+    set nets [lsort -unique [lmap shape $route::shapes {
+        if {[lindex $shape 6] eq "keepout"} continue
+        lindex $shape 5
+    }]]
     route::fill_notches m1 $nets
     route::fill_notches m2 $nets
     route::fix_area m1 [rule M1_d] $nets
@@ -588,10 +603,11 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     # pSD merge instead of leaving a pSD gap under pSD_b.
     set y [dict get $template ptap_y]
     paint_rect psubdiff 0 [expr {$y - $tap_half}] $width [expr {$y + $tap_half}]
+    # The ntap strip runs to both sides too, so that abutted strips close
+    # the ring, and the NWell reaches NW_e past the sides to enclose it.
     set y [dict get $template ntap_y]
-    set strip_edge [expr {max([rule Act_b] / 2.0, [rule NW_e])}]
-    paint_rect nsubdiff $strip_edge [expr {$y - $tap_half}] [expr {$width - $strip_edge}] [expr {$y + $tap_half}]
-    paint_rect nwell 0 [dict get $template nwell_y] $width $height
+    paint_rect nsubdiff 0 [expr {$y - $tap_half}] $width [expr {$y + $tap_half}]
+    paint_rect nwell [expr {-[rule NW_e]}] [dict get $template nwell_y] [expr {$width + [rule NW_e]}] $height
     foreach tap [dict get $plan taps] {
         lassign $tap net x y
         set layer [expr {$net eq "VSUB" ? "psubdiffcont" : "nsubdiffcont"}]
@@ -602,6 +618,7 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     set via_half [expr {[rule V1_a] / 2.0 + [rule grid]}]
     foreach shape [dict get $plan shapes] {
         lassign $shape name x1 y1 x2 y2 net kind
+        if {$kind eq "keepout"} continue
         switch -- $name {
             m1 {paint_rect metal1 $x1 $y1 $x2 $y2}
             m2 {paint_rect metal2 $x1 $y1 $x2 $y2}
@@ -623,6 +640,10 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
         dict set places $port [list [expr {$width / 2.0}] $y $layer]
     }
     set clock_net [dict get $netlist notes clock]
+    set driven {}
+    foreach device [dict get $netlist devices] {
+        lappend driven [dict get $device d] [dict get $device s]
+    }
     set index 1
     foreach port [dict get $netlist ports] {
         lassign [dict get $places $port] x y layer
@@ -631,12 +652,13 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
         port make $index
         if {$port in {VDD VNW}} {
             port use power
+            port class inout
         } elseif {$port in {VSS VSUB}} {
             port use ground
-        } elseif {$port eq $clock_net} {
-            port use clock
+            port class inout
         } else {
-            port use signal
+            port use [expr {$port eq $clock_net ? "clock" : "signal"}]
+            port class [expr {$port in $driven ? "output" : "input"}]
         }
         incr index
     }
