@@ -35,6 +35,7 @@ proc ::gusset::command_synth {args} {
     set started [tcl::clock::milliseconds]
     set layout [synth_plan $netlist $template]
     synth_draw $cell $netlist $template $layout [dict get $options -out]
+    set layout [extracted_coupling $cell $netlist $template $layout [dict get $options -out]]
     set seconds [expr {([tcl::clock::milliseconds] - $started) / 1000.0}]
     synth_report $cell $netlist $template $layout [dict get $options -out] $seconds
     return $layout
@@ -644,6 +645,20 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     foreach device [dict get $netlist devices] {
         lappend driven [dict get $device d] [dict get $device s]
     }
+    # name the internal dynamic nodes for the coupling extraction
+    foreach node [dict get $netlist notes dynamic] {
+        if {$node in [dict get $netlist ports]} continue
+        foreach contact [dict get $plan contacts] {
+            lassign $contact type column x y1 y2 net
+            if {$net eq $node} {
+                set y [expr {($y1 + $y2) / 2.0}]
+                box [um $x] [um $y] [um $x] [um $y]
+                label $node c metal1
+                break
+            }
+        }
+    }
+
     set index 1
     foreach port [dict get $netlist ports] {
         lassign [dict get $places $port] x y layer
@@ -678,6 +693,14 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     gds write [file join [file normalize [file join $out gds]] $cell.gds]
     file mkdir [file join $out lef]
     lef write [file join [file normalize [file join $out lef]] $cell.lef]
+
+    # extract with coupling, for the clock disturbance in the report
+    set extracted [file normalize [file join $out ext $cell]]
+    file delete -force $extracted
+    file mkdir $extracted
+    extract path $extracted
+    extract do coupling
+    extract all
 }
 
 # Write and print the cell report.
@@ -690,11 +713,13 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
         [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
     set f_dist [dict get $template f_dist]
     if {[dict size [dict get $plan distances]]} {
-        lappend lines [format "%-8s %7s %8s %8s %9s %9s %7s  %s" node d_clk_um run_um C_n_fF coupled_aF spacing dV/VDD result]
+        lappend lines "coupling to the clock: routed estimate and Magic's extraction of the drawn cell; dV/VDD from the extraction"
+        lappend lines [format "%-8s %7s %8s %8s %9s %9s %9s %7s  %s" node d_clk_um run_um C_n_fF routed_aF magic_aF spacing dV/VDD result]
         dict for {node entry} [dict get $plan distances] {
             set share [dict get $entry dv_share]
-            lappend lines [format "%-8s %7.3f %8.3f %8.3f %9.1f %9.3f %7.4f  %s" $node [dict get $entry d_clk] \
-                [dict get $entry run] [dict get $entry node_ff] [dict get $entry coupled_af] \
+            set extracted [expr {[dict exists $entry extracted_af] ? [format %.1f [dict get $entry extracted_af]] : "-"}]
+            lappend lines [format "%-8s %7.3f %8.3f %8.3f %9.1f %9s %9.3f %7.4f  %s" $node [dict get $entry d_clk] \
+                [dict get $entry run] [dict get $entry node_ff] [dict get $entry coupled_af] $extracted \
                 [dict get $entry spacing] $share [expr {$share <= $f_dist + 1e-9 ? "within f_dist" : "above f_dist $f_dist"}]]
         }
     } else {
@@ -706,4 +731,53 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
     puts $channel [join $lines \n]
     close $channel
     puts [join [lrange $lines 1 end] \n]
+}
+
+# Coupling between each dynamic node and the clock in Magic's extraction
+# of the drawn cell, replacing the router's own estimate in the report.
+proc ::gusset::extracted_coupling {cell netlist template plan out} {
+    set clock_net [dict get $netlist notes clock]
+    set distances [dict get $plan distances]
+    if {$clock_net eq "" || ![dict size $distances]} {
+        return $plan
+    }
+    set path [file join $out ext $cell $cell.ext]
+    if {![file readable $path]} {
+        error "gusset synth: no extraction $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set scale ""
+    set coupled [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $line -> resistance capacitance lambda]} {
+            set scale $capacitance
+        }
+        if {![string match "cap *" $line]} continue
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "gusset synth: $path:$number: cannot read \"$line\""
+        }
+        lassign $line - a b value
+        foreach {node other} [list $a $b $b $a] {
+            if {$other eq $clock_net && [dict exists $distances $node]} {
+                dict set coupled $node [expr {[dict exists $coupled $node] ? [dict get $coupled $node] + $value : $value}]
+            }
+        }
+    }
+    if {$scale eq ""} {
+        error "gusset synth: $path: no scale line"
+    }
+    set f_dist [dict get $template f_dist]
+    dict for {node entry} $distances {
+        set af [expr {[dict exists $coupled $node] ? [dict get $coupled $node] * $scale : 0.0}]
+        set node_ff [dict get $entry node_ff]
+        dict set entry extracted_af $af
+        dict set entry dv_share [expr {$af / 1000.0 / ($af / 1000.0 + $node_ff)}]
+        dict set distances $node $entry
+    }
+    dict set plan distances $distances
+    return $plan
 }
