@@ -7,13 +7,14 @@ set kit $env(GUSSET_KIT)
 set cells $env(GUSSET_CELLS)
 set template [expr {[info exists env(GUSSET_TEMPLATE)] ? $env(GUSSET_TEMPLATE) : "template/slice.tcl"}]
 set out [expr {[info exists env(GUSSET_OUT)] ? $env(GUSSET_OUT) : "build"}]
+set source [expr {[info exists env(GUSSET_SOURCE)] ? $env(GUSSET_SOURCE) : "cells"}]
 
 set status 0
 if {[catch {
     gusset rules load $kit
     foreach cell $cells {
         puts "gusset: synthesising $cell"
-        gusset synth $cell cells/$cell.spice -template $template -out $out
+        gusset synth $cell [file join $source $cell.spice] -template $template -out $out
     }
 } message]} {
     puts stderr "gusset: $message"

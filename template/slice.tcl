@@ -13,10 +13,10 @@ set slice(ptap_top) 0.585
 set slice(vsub_track_y) 0.435
 set slice(psd_low) 0.615
 set slice(clock_track_y) 0.845
-set slice(nmos_bottom) 0.945
-set slice(nmos_top) 1.965
-set slice(nwell_y) 2.275
-set slice(pmos_bottom) 2.585
+set slice(nmos_bottom) 1.105
+set slice(nmos_top) 2.065
+set slice(nwell_y) 2.375
+set slice(pmos_bottom) 2.685
 set slice(pmos_top) 4.125
 set slice(psd_high) 4.425
 set slice(ntap_y) 4.605

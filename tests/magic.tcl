@@ -124,6 +124,76 @@ if {[::tcltest::testConstraint loaded]} {
         gs_other gs_inv_test
 } ok
 
+# cases from the design review
+
+# violations in the kit's KLayout deck for one GDS
+proc kit_drc {gds cell} {
+    set run [file normalize build/test/drc/$cell]
+    file delete -force $run
+    file mkdir $run
+    set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    exec $::env(PYTHON_EXE) $deck --path=[file normalize $gds] --topcell=$cell --run_dir=$run --no_density >& $run/drc.txt
+    set reports [glob -nocomplain -directory $run *.lyrdb]
+    if {[llength $reports] != 1} {
+        error "no single DRC report in $run"
+    }
+    set channel [open [lindex $reports 0]]
+    set text [read $channel]
+    close $channel
+    return [regexp -all {<item>} $text]
+}
+
+# true when signoff/pending lists the key
+proc listed {key} {
+    set channel [open signoff/pending]
+    set text [read $channel]
+    close $channel
+    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
+}
+
+# A case listed as a miss must still fail, so that its row leaves
+# signoff/pending once it is mended.
+proc still_missing {key reason message} {
+    if {![listed $key]} {
+        return "not listed: $message"
+    }
+    if {[string first $reason $message] < 0} {
+        return "fails for another reason than \"$reason\": $message"
+    }
+    puts "listed miss $key: $message"
+    return listed
+}
+
+::tcltest::test magic-3.1 {a column with different NMOS and PMOS gates builds clean in the kit's DRC} loaded {
+    gusset synth gs_cross2 tests/cases/synth/gs_cross2.spice -template template/slice.tcl -out $out
+    kit_drc $out/gds/gs_cross2.gds gs_cross2
+} 0
+
+::tcltest::test magic-3.2 {two gate contacts without room between the rows abort naming the room} loaded {
+    contains [synth_error gs_ov1 tests/cases/synth/gs_ov1.spice -template template/slice.tcl -out $out] \
+        "different nets" "0.480 um"
+} ok
+
+::tcltest::test magic-3.3 {a device narrower than its contacts aborts naming file, line and width} loaded {
+    contains [synth_error gs_k025 tests/cases/synth/gs_k025.spice -template template/slice.tcl -out $out] \
+        gs_k025.spice:4 w=0.25
+} ok
+
+::tcltest::test magic-3.4 {an NMOS-like latch with a dynamic output port builds} loaded {
+    set message [synth_error gs_nl tests/cases/synth/gs_nl.spice -template template/slice.tcl -out $out]
+    expr {$message eq "no error" ? "builds" : [still_missing miss:synth:dynamic-port {drives no gate} $message]}
+} [expr {[listed miss:synth:dynamic-port] ? "listed" : "builds"}]
+
+::tcltest::test magic-3.5 {a 1.1 um NMOS beside a 0.5 um PMOS builds} loaded {
+    set message [synth_error gs_wide tests/cases/synth/gs_wide.spice -template template/slice.tcl -out $out]
+    expr {$message eq "no error" ? "builds" : [still_missing miss:template:nwell-share {exceeds the template} $message]}
+} [expr {[listed miss:template:nwell-share] ? "listed" : "builds"}]
+
+::tcltest::test magic-3.6 {a two-finger NMOS builds} loaded {
+    set message [synth_error gs_nf tests/cases/synth/gs_nf.spice -template template/slice.tcl -out $out]
+    expr {$message eq "no error" ? "builds" : [still_missing miss:synth:fingers {fingers} $message]}
+} [expr {[listed miss:synth:fingers] ? "listed" : "builds"}]
+
 # summary
 
 set passed $::tcltest::numTests(Passed)

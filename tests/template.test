@@ -55,14 +55,15 @@ proc contains {text args} {
     return ok
 }
 
-# smallest pitch
+# smallest pitch: NMOS bottom 1.105, gap 0.62, two Act_a 0.30 and the
+# top bands 0.585 + 0.03 + 0.30 add up to 2.940 um
 
-test template-1.1 {pitch 2.780 um fits with the stock rules} {
-    dict get [::gusset::template_compute 2.780 0.48 m2track] pitch
-} 2.780
+test template-1.1 {pitch 2.940 um fits with the stock rules} {
+    dict get [::gusset::template_compute 2.940 0.48 m2track] pitch
+} 2.940
 
-test template-1.2 {pitch 2.775 um aborts, short by 0.005 um, naming the pitch} {
-    contains [compute_error 2.775 0.48 m2track] "short by 0.005 um" 2.775
+test template-1.2 {pitch 2.935 um aborts, short by 0.005 um, naming the pitch} {
+    contains [compute_error 2.935 0.48 m2track] "short by 0.005 um" 2.935
 } ok
 
 test template-1.3 {a pitch that is not a number aborts} {
@@ -97,7 +98,7 @@ set hand [dict create \
     rail_width    0.30 \
     ptap_y        [expr {0.30 / 2 + 0.18 + 0.21 / 2}] \
     clock_track_y [expr {0.435 + 0.20 + 0.21}] \
-    nmos_bottom   [expr {max(0.585 + 0.21, 0.585 + 0.03 + 0.30, 0.585 + 0.18 + 0.07, 0.845 + 0.20 / 2)}] \
+    nmos_bottom   [expr {max(0.585 + 0.21, 0.585 + 0.03 + 0.30, 0.585 + 0.18 + 0.07, 0.845 + 0.20 / 2 + 0.21 + 0.20 / 2 - 0.07 - 0.16 / 2)}] \
     pmos_top      [expr {5.04 - 0.585 - 0.03 - 0.30}] \
     ntap_y        [expr {5.04 - 0.435}]]
 
@@ -114,7 +115,7 @@ test template-2.3 {committed values match the hand calculations} {
 
 test template-2.4 {hand values in the expected form} {
     lmap key [dict keys $hand] {format %.3f [dict get $hand $key]}
-} {0.300 0.435 0.845 0.945 4.125 4.605}
+} {0.300 0.435 0.845 1.105 4.125 4.605}
 
 test template-2.5 {the NMOS band lies between the clock track and the NWell} {
     set template [::gusset::template_read template/slice.tcl]

@@ -522,13 +522,13 @@ proc ::gusset::route::fix_area {name min_area nets} {
                 set ym [expr {($y1 + $y2) / 2.0}]
                 set candidates {}
                 foreach span [list [expr {max($x2 - $x1, $wire)}] $wire] {
-                    set reach [expr {ceil($need / $span / $grid - 1e-6) * $grid}]
+                    set reach [expr {max($wire, ceil($need / $span / $grid - 1e-6) * $grid)}]
                     set a [expr {round(($xm - $span / 2.0) / $grid) * $grid}]
                     set b [expr {$a + $span}]
                     lappend candidates [list $a [expr {$y1 - $reach}] $b $y1] [list $a $y2 $b [expr {$y2 + $reach}]]
                 }
                 foreach span [list [expr {max($y2 - $y1, $wire)}] $wire] {
-                    set reach [expr {ceil($need / $span / $grid - 1e-6) * $grid}]
+                    set reach [expr {max($wire, ceil($need / $span / $grid - 1e-6) * $grid)}]
                     set a [expr {round(($ym - $span / 2.0) / $grid) * $grid}]
                     set b [expr {$a + $span}]
                     lappend candidates [list [expr {$x1 - $reach}] $a $x1 $b] [list $x2 $a [expr {$x2 + $reach}] $b]

@@ -435,6 +435,8 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
         set best ""
         set best_cost 1e9
         foreach track [dict get $template pin_tracks] {
+            # pins stay between the guard bands, off the clock band
+            if {$track < [dict get $template nmos_bottom] || $track > [dict get $template pmos_top]} continue
             for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
                 set i [lsearch -real $route::xs [fmt $x]]
                 set j [lsearch -real $route::ys $track]

@@ -54,9 +54,11 @@ proc ::gusset::template_compute {pitch site guard {nmos_share 0.4}} {
     set clock_y [expr {$ptap_y + $track_width + [rule Mn_b]}]
     set clock_top [expr {$clock_y + $track_width / 2.0}]
 
-    # NMOS region
+    # NMOS region: a via on the lowest contact of the narrowest device must
+    # keep the Metal2 spacing from the clock track
+    set via_clear [expr {$clock_top + [rule Mn_b] + $track_width / 2.0 - [rule Cnt_c] - [rule Cnt_a] / 2.0}]
     set nmos_bottom [expr {max($ptap_top + [rule Act_b], $psd_low + [rule pSD_j],
-        $ptap_top + [rule Gat_c] + [rule Gat_d], $clock_top)}]
+        $ptap_top + [rule Gat_c] + [rule Gat_d], $via_clear)}]
 
     # ntap strip and VNW track, mirrored at the top edge
     set ntap_y [expr {$pitch - $ptap_y}]
