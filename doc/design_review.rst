@@ -1,9 +1,10 @@
 Design review
 =============
 
-Each finding below was raised against the plan before the first cell was drawn. The table gives the
-case that fails without the fix, how bad it is, what the project does about it, and the test or run
-that covers it. A finding whose part is not built yet names the part that will cover it.
+Findings R1 to R13 were raised against the plan before the first cell was drawn, S1 in a second
+reading of the plan, and V1 to V11 in a review of the first synthesiser against the plan. The table
+gives the case that fails without the fix, how bad it is, what the project does about it, and the
+test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +110,64 @@ that covers it. A finding whose part is not built yet names the part that will c
        apply a second LOAD while the block runs.
      - Not built yet. The rule is in ``doc/block.md`` and the case is on ``signoff/pending`` as
        ``miss:block:load-while-running``.
+   * - V1
+     - A gate column whose NMOS and PMOS gates are on different nets passed the poly check while
+       its two lengthened Metal1 pads overlapped.
+     - cell fails
+     - The two pads of such a column stay plain, and synth aborts with the room needed and left.
+     - ``tests/magic.tcl`` magic-3.1 (kit DRC of a two-contact cell) and magic-3.2.
+   * - V2
+     - The router's coupling estimate counts same-layer sidewall coupling only, and reads low
+       against Magic's extraction (X 236 against 341 aF).
+     - false figures
+     - The cell report takes dV from Magic's coupling extraction of the drawn cell and prints
+       both figures.
+     - ``build/reports/CELL.txt`` of ``make``; ``tests/coupling.test``.
+   * - V3
+     - The register's dynamic nodes stay above f_dist after the spacing passes, and synth exits 0.
+     - silent corruption
+     - The disturbance is tested, and the register is a listed miss.
+     - ``tests/coupling.test``; ``miss:coupling:gs_dfftspc_r_x1``.
+   * - V4
+     - A dynamic output port that drives no gate inside the cell aborts synth.
+     - cell fails
+     - None yet; the NMOS-like latches need a stated external load.
+     - ``tests/magic.tcl`` magic-3.4; ``miss:synth:dynamic-port``.
+   * - V5
+     - Cells without a clock put Metal2 into the clock band, 0.15 um from the slice's strap.
+     - check fails
+     - Every cell keeps the clock track free on Metal2. The NMOS band starts where a via on the
+       lowest contact of a 0.30 um device clears the track (nmos_bottom 1.105 um).
+     - ``tests/magic.tcl`` magic-3.1; ``tests/template.test`` template-2.3.
+   * - V6
+     - The minimum-area fix grew thin pieces off earlier fills and left 0.075 um Metal1 stubs.
+     - cell fails
+     - Every growth is at least the wire width across and along.
+     - ``tests/magic.tcl`` magic-3.1 (kit DRC of the case that showed it).
+   * - V7
+     - The NWell edge splits the device height at a fixed share, and fingers are refused.
+     - cell fails
+     - None yet. The share is recorded in the template's first line.
+     - ``tests/magic.tcl`` magic-3.5 and magic-3.6; ``miss:template:nwell-share``,
+       ``miss:synth:fingers``.
+   * - V8
+     - The ntap1 strip stopped 0.24 um inside each side, so abutted strips never closed a ring.
+     - false figures
+     - Both strips run to the cell sides, and the NWell reaches NW_e past them.
+     - signoff drc and abutment on both cells.
+   * - V9
+     - The LEF had no pin directions, so OpenDB read outputs and supplies as inputs.
+     - check fails
+     - Pins get their class from the netlist (driven ports are outputs, supplies inout).
+     - ``build/lef`` of ``make``; signoff lef.
+   * - V10
+     - Widths from 0.15 um to under 0.30 um passed the reader and then failed in routing.
+     - cell fails
+     - synth refuses a device narrower than Cnt_a + 2 Cnt_c, naming file, line and width.
+     - ``tests/magic.tcl`` magic-3.3.
+   * - V11
+     - The cell report's d_clk is sized for the node's longest wire in the cell, not for a block
+       route.
+     - check fails
+     - None yet; ``gusset tile`` must size each dynamic net's spacing from its routed length and load.
+     - ``miss:tile:block-clock-distance``; ``checks/coupling`` (not built).
