@@ -388,12 +388,14 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
         lappend fixed [concat $rect $net]
         dict lappend terminals $net [list $rect]
     }
-    # gate pads reach the minimum area on their own, away from their devices
+    # Gate pads reach the minimum area on their own, away from their devices.
+    # Clock pads stay short, because a long clock pad runs beside the data
+    # pad of the same stack.
     set pad_half_y [expr {[rule Cnt_a] / 2.0}]
     set pad_length [snap_up [expr {max([rule Cnt_a], [rule M1_d] / (2 * $contact_half))}]]
     foreach pad [dict get $plan gate_contacts] {
         lassign $pad x y net side shape
-        if {$shape eq "plain"} {
+        if {$shape eq "plain" || $net eq $clock_net} {
             set y1 [expr {$y - $pad_half_y}]
             set y2 [expr {$y + $pad_half_y}]
         } elseif {$side eq "n"} {
