@@ -30,23 +30,33 @@ proc ::gusset::route::couple {pairs coefficients} {
     array set sidewall $coefficients
 }
 
-# Extra cost per um of wire at a grid point, from the coupling to partner nets.
-proc ::gusset::route::coupling_cost {name net x y} {
+# Extra cost per um of wire at a grid point, from the coupling to partner
+# nets. The partner shapes of each layer are gathered once for each search.
+proc ::gusset::route::partner_rects {net} {
     variable partners
-    variable sidewall
     variable shapes
+    set result [dict create m1 {} m2 {}]
+    if {![info exists partners($net)]} {return $result}
+    foreach shape $shapes {
+        lassign $shape name x1 y1 x2 y2 owner
+        if {$owner in $partners($net) && [dict exists $result $name]} {
+            dict lappend result $name [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $result
+}
+
+proc ::gusset::route::coupling_cost {name rects x y} {
+    variable sidewall
     variable layer
     variable coupling_weight
-    if {![info exists partners($net)] || ![info exists sidewall($name)]} {return 0.0}
+    if {![llength $rects] || ![info exists sidewall($name)]} {return 0.0}
     lassign $sidewall($name) k offset
     set half [expr {[lindex $layer($name) 0] / 2.0}]
     set total 0.0
-    foreach shape $shapes {
-        lassign $shape other_layer x1 y1 x2 y2 owner
-        if {$other_layer ne $name || $owner ni $partners($net)} continue
-        set dx [expr {max($x1 - $x, $x - $x2) - $half}]
-        set dy [expr {max($y1 - $y, $y - $y2) - $half}]
-        set distance [expr {max($dx, $dy)}]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set distance [expr {max($x1 - $x, $x - $x2, $y1 - $y, $y - $y2) - $half}]
         if {$distance > 2.0 || $distance + $offset <= 0} continue
         set total [expr {max($total, $k / ($distance + $offset))}]
     }
@@ -225,6 +235,7 @@ proc ::gusset::route::search {net sources targets} {
     array set from {}
     array set bucket {}
     array set last_via {}
+    set nearby [partner_rects $net]
     variable cut_size
     variable cut_space
     set via_pitch [expr {$cut_size + $cut_space}]
@@ -278,7 +289,7 @@ proc ::gusset::route::search {net sources targets} {
                     set step [expr {$step + $bend_cost}]
                 }
             }
-            set step [expr {$step * (1.0 + [coupling_cost $name $net [lindex $xs $ni] [lindex $ys $nj]])}]
+            set step [expr {$step * (1.0 + [coupling_cost $name [dict get $nearby $name] [lindex $xs $ni] [lindex $ys $nj]])}]
             lappend neighbours "$name,$ni,$nj" $step
         }
         set other [expr {$name eq "m1" ? "m2" : "m1"}]
@@ -291,7 +302,7 @@ proc ::gusset::route::search {net sources targets} {
         }
         if {$spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
             # a via pad pays for its coupling like a wire of its own width
-            set pad_cost [expr {$via_cost + [lindex $layer(m2) 4] * [coupling_cost m2 $net [lindex $xs $i] [lindex $ys $j]]}]
+            set pad_cost [expr {$via_cost + [lindex $layer(m2) 4] * [coupling_cost m2 [dict get $nearby m2] [lindex $xs $i] [lindex $ys $j]]}]
             lappend neighbours "$other,$i,$j" $pad_cost
         }
         foreach {next step} $neighbours {

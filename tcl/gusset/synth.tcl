@@ -249,8 +249,8 @@ proc ::gusset::synth_route {netlist template plan} {
 
     # Route at the rule spacing with a cost for running beside the clock,
     # measure each node's disturbance, and route again with a wider clock
-    # spacing for the nodes above f_dist, a fixed count of times. The pass
-    # with the smallest worst disturbance is kept.
+    # spacing for the nodes above f_dist, up to a fixed count of times and
+    # only while the worst disturbance falls. The best pass is kept.
     set spacing_now [dict create]
     foreach node $dynamic {dict set spacing_now $node [rule M1_b]}
     set kept ""
@@ -275,10 +275,11 @@ proc ::gusset::synth_route {netlist template plan} {
                 set again 1
             }
         }
-        if {$kept eq "" || $worst < [dict get $kept worst] - 1e-9} {
+        set better [expr {$kept eq "" || $worst < [dict get $kept worst] - 1e-9}]
+        if {$better} {
             set kept [dict create pass $pass worst $worst plan $result report $report shapes $route::shapes]
         }
-        if {!$again || $clock_net eq ""} break
+        if {!$again || $clock_net eq "" || !$better} break
     }
     set plan [dict get $kept plan]
     set route::shapes [dict get $kept shapes]
