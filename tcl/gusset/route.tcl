@@ -30,8 +30,8 @@ proc ::gusset::route::couple {pairs coefficients} {
     array set sidewall $coefficients
 }
 
-# Extra cost per um of wire at a grid point, from the coupling to partner
-# nets. The partner shapes of each layer are gathered once for each search.
+# Shapes of the nets that pay for running beside a net, by layer, gathered
+# once for each search.
 proc ::gusset::route::partner_rects {net} {
     variable partners
     variable shapes
@@ -46,6 +46,7 @@ proc ::gusset::route::partner_rects {net} {
     return $result
 }
 
+# Extra cost per um of wire at a grid point, from the nearest partner shape.
 proc ::gusset::route::coupling_cost {name rects x y} {
     variable sidewall
     variable layer
