@@ -52,6 +52,34 @@ test coupling-1.2 {a missing report fails} -body {
     disturbances [file join $root build reports nonesuch.txt]
 } -returnCodes error -match glob -result {no cell report *}
 
+# coupling read from a Magic extraction: X couples 120.5 + 30.0 aF to
+# CLK, against 2.0 fF it holds, so dV/VDD = 0.1505 / 2.1505 = 0.0700
+proc case_plan {nodes} {
+    set distances [dict create]
+    foreach node $nodes {dict set distances $node [dict create node_ff 2.0]}
+    return [dict create distances $distances]
+}
+set netlist [dict create notes [dict create clock CLK]]
+set template [dict create f_dist 0.05]
+# lay the hand-written extraction out where synth writes its own
+set cases_out [file join $root build test coupling]
+file delete -force $cases_out
+file mkdir [file join $cases_out ext gs_case]
+file copy [file join $here cases coupling gs_case_extraction.txt] [file join $cases_out ext gs_case gs_case.ext]
+
+test coupling-1.3 {the extraction's coupling of a node to the clock, both orders summed} {
+    set plan [::gusset::extracted_coupling gs_case $netlist $template [case_plan X] $cases_out]
+    list [format %.1f [dict get $plan distances X extracted_af]] [format %.4f [dict get $plan distances X dv_share]]
+} {150.5 0.0700}
+
+test coupling-1.4 {a dynamic node the extraction does not name fails, never reads as zero} -body {
+    ::gusset::extracted_coupling gs_case $netlist $template [case_plan QB] $cases_out
+} -returnCodes error -match glob -result {*no node named QB*}
+
+test coupling-1.5 {a missing extraction fails} -body {
+    ::gusset::extracted_coupling gs_none $netlist $template [case_plan X] $cases_out
+} -returnCodes error -match glob -result {*no extraction*}
+
 # Every dynamic node keeps within f_dist. A cell listed as a miss must
 # still miss, so that its row leaves signoff/pending once it is mended.
 foreach cell {gs_dfftspc_r_x1} {

@@ -66,6 +66,11 @@ test template-1.2 {pitch 2.935 um aborts, short by 0.005 um, naming the pitch} {
     contains [compute_error 2.935 0.48 m2track] "short by 0.005 um" 2.935
 } ok
 
+test template-1.6 {an NMOS share outside 0 to 1 aborts naming it} {
+    set message [expr {[catch {::gusset::template_compute 5.04 0.48 m2track 1.0} text] ? $text : "no error"}]
+    contains $message -nmos 1.0
+} ok
+
 test template-1.3 {a pitch that is not a number aborts} {
     contains [compute_error wide 0.48 m2track] wide
 } ok

@@ -28,6 +28,11 @@ proc ::gusset::device_capacitance {kit} {
         gate_edge [expr {[dict get $values cjorgat] * 1e9}]]
 }
 
+# Magic's nominal sidewall coupling of a layer, {k d0}.
+proc ::gusset::sidewall {layer} {
+    return [list [rule cap.$layer.sidewall] [rule cap.$layer.sidewall.offset]]
+}
+
 # Smallest spacing from a clock wire that keeps the disturbance of a node
 # holding capacitance node_ff within f_dist of the supply, for a parallel
 # run of length_um. coupling is {k d0} in aF/um and um.

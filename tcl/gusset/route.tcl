@@ -457,32 +457,10 @@ proc ::gusset::route::clear {name x1 y1 x2 y2 net} {
 
 # Area of a union of rectangles.
 proc ::gusset::route::union_area {rects} {
-    set xs {}
-    set ys {}
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -real -unique $xs]
-    set ys [lsort -real -unique $ys]
     set area 0.0
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        set xa [lindex $xs $i]
-        set xb [lindex $xs [expr {$i + 1}]]
-        set xm [expr {($xa + $xb) / 2.0}]
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set ya [lindex $ys $j]
-            set yb [lindex $ys [expr {$j + 1}]]
-            set ym [expr {($ya + $yb) / 2.0}]
-            foreach rect $rects {
-                lassign $rect x1 y1 x2 y2
-                if {$xm > $x1 && $xm < $x2 && $ym > $y1 && $ym < $y2} {
-                    set area [expr {$area + ($xb - $xa) * ($yb - $ya)}]
-                    break
-                }
-            }
-        }
+    foreach rect [::gusset::union_rects $rects] {
+        lassign $rect x1 y1 x2 y2
+        set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}]
     }
     return $area
 }

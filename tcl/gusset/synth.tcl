@@ -305,7 +305,7 @@ proc ::gusset::disturbance_report {plan dynamic clock_net holding spacing f_dist
         }
         set d_clk 0.0
         foreach {name rule_spacing} [list m1 [rule M1_b] m2 [rule Mn_b]] {
-            set coefficient [list [rule cap.$name.sidewall] [rule cap.$name.sidewall.offset]]
+            set coefficient [sidewall $name]
             set d_clk [expr {max($d_clk, [clock_distance $node_ff $run $coefficient $f_dist $rule_spacing])}]
             if {$clock_net ne ""} {
                 set coupled [expr {$coupled + [lindex [clock_coupling $shapes $name $node $clock_net $coefficient] 0]}]
@@ -356,8 +356,7 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     route::init $xlines $ylines $layers $special
     if {$clock_net ne ""} {
         route::couple [lmap node $dynamic {list $node $clock_net}] [list \
-            m1 [list [rule cap.m1.sidewall] [rule cap.m1.sidewall.offset]] \
-            m2 [list [rule cap.m2.sidewall] [rule cap.m2.sidewall.offset]]]
+            m1 [sidewall m1] m2 [sidewall m2]]
     } else {
         route::couple {} {}
     }
@@ -755,11 +754,15 @@ proc ::gusset::extracted_coupling {cell netlist template plan out} {
     close $channel
     set scale ""
     set coupled [dict create]
+    set named {}
     set number 0
     foreach line $lines {
         incr number
         if {[regexp {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $line -> resistance capacitance lambda]} {
             set scale $capacitance
+        }
+        if {[regexp {^node\s+"([^"]+)"} $line -> name]} {
+            lappend named $name
         }
         if {![string match "cap *" $line]} continue
         if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
@@ -772,8 +775,15 @@ proc ::gusset::extracted_coupling {cell netlist template plan out} {
             }
         }
     }
-    if {$scale eq ""} {
+    if {$scale eq "" || ![string is double -strict $scale]} {
         error "gusset synth: $path: no scale line"
+    }
+
+    # an unnamed node would read as no coupling at all
+    foreach node [concat [list $clock_net] [dict keys $distances]] {
+        if {$node ni $named} {
+            error "gusset synth: $path: no node named $node, so its coupling cannot be read"
+        }
     }
     set f_dist [dict get $template f_dist]
     dict for {node entry} $distances {

@@ -30,6 +30,9 @@ proc ::gusset::template_compute {pitch site guard {nmos_share 0.4}} {
             error "gusset template: -$name must be a positive number, got \"$value\""
         }
     }
+    if {![string is double -strict $nmos_share] || $nmos_share <= 0 || $nmos_share >= 1} {
+        error "gusset template: -nmos must lie between 0 and 1, got \"$nmos_share\""
+    }
     set grid [rule grid]
     foreach {name value} [list pitch $pitch site $site] {
         if {abs($value / $grid - round($value / $grid)) > 1e-6} {
