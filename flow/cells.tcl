@@ -15,7 +15,9 @@ if {[catch {
     foreach cell $cells {
         puts "gusset: synthesising $cell"
         gusset synth $cell [file join $source $cell.spice] -template $template -out $out
+        gusset views $cell -lef -out $out
     }
+    gusset views -site -template $template -out $out
 } message]} {
     puts stderr "gusset: $message"
     set status 1

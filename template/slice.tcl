@@ -13,6 +13,7 @@ set slice(ptap_top) 0.585
 set slice(vsub_track_y) 0.435
 set slice(psd_low) 0.615
 set slice(clock_track_y) 0.845
+set slice(clock_inset) 0.105
 set slice(nmos_bottom) 1.105
 set slice(nmos_top) 2.065
 set slice(nwell_y) 2.375

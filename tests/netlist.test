@@ -166,6 +166,32 @@ test netlist-2.10 {a missing file aborts naming it} {
     names_file [read_error $path] $path missing
 } ok
 
+# stated loads on dynamic outputs
+
+test netlist-3.1 {a least load on a dynamic output is read in fF} {
+    dict get [::gusset::netlist_read $cases/load_ok.spice] notes loads
+} {Q 1.5}
+
+test netlist-3.2 {a load on an internal node aborts naming file, line and node} {
+    set path $cases/load_internal.spice
+    names [read_error $path] $path [lineof $path "load N1"] N1
+} ok
+
+test netlist-3.3 {a load on a port that is not dynamic aborts naming file, line and port} {
+    set path $cases/load_static.spice
+    names [read_error $path] $path [lineof $path "load Q"] Q
+} ok
+
+test netlist-3.4 {a garbled load value aborts naming file, line and value} {
+    set path $cases/load_garbled.spice
+    names [read_error $path] $path [lineof $path "load Q"] 1.5ff
+} ok
+
+test netlist-3.5 {a load of zero aborts naming file, line and value} {
+    set path $cases/load_zero.spice
+    names [read_error $path] $path [lineof $path "load Q"] 0f
+} ok
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -11,7 +11,7 @@ package require gusset
 gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
 
 set cases tests/cases/template
-set build build/test/template
+set build build/test/template_slice
 file delete -force $build
 file mkdir $build
 

@@ -5,8 +5,8 @@ namespace eval ::gusset {
         n-latch p-latch n-dynamic p-dynamic}
 }
 
-# Convert a SPICE number with an optional scale suffix to um.
-proc ::gusset::spice_um {text where} {
+# Convert a SPICE number with an optional scale suffix.
+proc ::gusset::spice_value {text where} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
         error "$where: cannot read the number \"$text\""
@@ -14,10 +14,13 @@ proc ::gusset::spice_um {text where} {
     set value [expr {double($number)}]
     if {$suffix ne ""} {
         set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    } else {
-        set value [expr {$value * 1.0}]
     }
-    return [expr {round($value * 1e9) / 1e3}]
+    return $value
+}
+
+# Convert a SPICE number with an optional scale suffix to um.
+proc ::gusset::spice_um {text where} {
+    return [expr {round([spice_value $text $where] * 1e9) / 1e3}]
 }
 
 # Parse one .subckt with its E-TSPC annotations.
@@ -46,7 +49,7 @@ proc ::gusset::netlist_read {path} {
     set where_of [dict create]
     set ports {}
     set devices {}
-    set notes [dict create clock "" stages {} dynamic {} outputs {}]
+    set notes [dict create clock "" stages {} dynamic {} outputs {} loads {}]
     set inside 0
     foreach record $records {
         lassign $record number line
@@ -82,6 +85,15 @@ proc ::gusset::netlist_read {path} {
                 output {
                     if {[llength $words] != 4} {error "$where: expected \"*@ output PORT static\""}
                     dict lappend notes outputs [lrange $words 2 3]
+                }
+                load {
+                    if {[llength $words] != 4} {error "$where: expected \"*@ load PORT CAPACITANCE\""}
+                    set farads [spice_value [lindex $words 3] $where]
+                    if {$farads <= 0} {
+                        error "$where: load \"[lindex $words 3]\" must be above zero"
+                    }
+                    dict set notes loads [lindex $words 2] [expr {round($farads * 1e21) / 1e6}]
+                    dict set where_of load,[lindex $words 2] $where
                 }
                 default {error "$where: unknown annotation \"$key\""}
             }
@@ -135,6 +147,14 @@ proc ::gusset::netlist_read {path} {
     }
     foreach net [dict get $notes dynamic] {
         if {$net ni $nets} {error "[dict get $where_of dynamic,$net]: dynamic node \"$net\" is not a net"}
+    }
+    dict for {net load} [dict get $notes loads] {
+        if {$net ni $ports} {
+            error "[dict get $where_of load,$net]: load on \"$net\", which is not a port"
+        }
+        if {$net ni [dict get $notes dynamic]} {
+            error "[dict get $where_of load,$net]: load on \"$net\", which is not a dynamic node"
+        }
     }
     foreach stage [dict get $notes stages] {
         if {[lindex $stage 2] ni $nets} {

@@ -2,6 +2,8 @@
 
 namespace eval ::gusset {
     variable kit ""
+    variable synth_extra_sites 1
+    variable synth_shifts 3
 }
 
 proc ::gusset::um {value} {
@@ -63,8 +65,59 @@ proc ::gusset::synth_plan {netlist template} {
     set stages [stages_of [dict get $netlist devices]]
     set rows [place_columns $stages [dict get $netlist notes dynamic]]
 
-    # x of every slot: a column step inside a chain, and exactly Act_b of
-    # Activ between the contacts on both sides of a break
+    lassign [column_offsets $rows $step] offsets last_offset
+    set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
+    set width_needed [expr {2 * $margin + $last_offset}]
+    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
+
+    # device widths against the template
+    set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
+    set pmos_room [expr {[dict get $template pmos_top] - [dict get $template pmos_bottom]}]
+    set nmos_widest 0
+    set pmos_widest 0
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device type] eq "n"} {
+            set nmos_widest [expr {max($nmos_widest, [dict get $device w])}]
+        } else {
+            set pmos_widest [expr {max($pmos_widest, [dict get $device w])}]
+        }
+    }
+    if {$nmos_widest > $nmos_room + 1e-9} {
+        error "gusset synth: NMOS width $nmos_widest um exceeds the template's [fmt $nmos_room] um"
+    }
+    if {$pmos_widest > $pmos_room + 1e-9} {
+        error "gusset synth: PMOS width $pmos_widest um exceeds the template's [fmt $pmos_room] um"
+    }
+
+    # Try the best column layouts at their least width, then each one site
+    # wider, and keep the first one that routes.
+    set layouts [column_layouts $netlist $template $rows $offsets $last_offset $margin $site]
+    set failures {}
+    set tried 0
+    for {set extra 0} {$extra <= $::gusset::synth_extra_sites} {incr extra} {
+        foreach layout $layouts {
+            lassign $layout phase shifted used
+            set width_sites [expr {int(ceil((2 * $margin + $used) / $site - 1e-6)) + $extra}]
+            set width [expr {$width_sites * $site}]
+            set plain [expr {$layout eq [lindex $layouts 0]}]
+            set x_left [layout_left $phase $plain $used $width $margin $site]
+            if {$x_left eq ""} continue
+            incr tried
+            set plan [synth_geometry $netlist $template $rows $shifted $stages $width $x_left]
+            if {![catch {synth_route $netlist $template $plan} result]} {
+                dict set result attempts [list $tried $extra]
+                return $result
+            }
+            puts "gusset synth: placement $tried ([fmt $width] um wide) does not route: $result"
+            lappend failures $result
+        }
+    }
+    error "[lindex $failures end] (placements tried: $tried, up to $::gusset::synth_extra_sites sites wider)"
+}
+
+# Offset of every slot from the first column: a column step inside a
+# chain, and exactly Act_b of Activ between the contacts of a break.
+proc ::gusset::column_offsets {rows step} {
     set break_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_c] + [rule Act_b]}]
     set offsets [dict create n {} p {}]
     set last_offset 0.0
@@ -89,32 +142,149 @@ proc ::gusset::synth_plan {netlist template} {
             set last_offset [expr {max($last_offset, $offset)}]
         }
     }
-    set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
-    set width_needed [expr {2 * $margin + $last_offset}]
-    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
-    set width [expr {$sites * $site}]
+    return [list $offsets $last_offset]
+}
 
-    # centre the columns in the cell
-    set x_left [snap_down [expr {($width - $last_offset) / 2.0}]]
+# First column's x for a layout of a span in a cell width, or "" when it
+# does not fit between the margins. A plain layout is centred; an aligned
+# one keeps its phase on the pin grid and moves by whole sites.
+proc ::gusset::layout_left {phase plain used width margin site} {
+    if {$plain} {
+        set x_left [snap_down [expr {($width - $used) / 2.0}]]
+    } else {
+        set x_left [expr {$phase + $site * ceil(($margin - $phase) / $site - 1e-6)}]
+        set x_left [expr {$x_left + $site * max(0, floor(($width - $used - 2 * $x_left) / 2.0 / $site + 1e-6))}]
+    }
+    if {$x_left < $margin - 1e-6 || $x_left + $used > $width - $margin + 1e-6} {
+        return ""
+    }
+    return $x_left
+}
 
-    # device widths against the template
-    set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
-    set pmos_room [expr {[dict get $template pmos_top] - [dict get $template pmos_bottom]}]
-    set nmos_widest 0
-    set pmos_widest 0
-    foreach device [dict get $netlist devices] {
-        if {[dict get $device type] eq "n"} {
-            set nmos_widest [expr {max($nmos_widest, [dict get $device w])}]
-        } else {
-            set pmos_widest [expr {max($pmos_widest, [dict get $device w])}]
+# Column layouts as {phase offsets span}: the plain one, centred in the
+# cell, and then the best aligned ones. The phase is the
+# first column's x modulo the pin grid. Where both rows break between
+# stages, extra space may bring the next ports onto the grid. A port whose
+# column lies within reach of a grid line can take its pin on its own
+# contact or gate pad; ports out of reach count first, then the width.
+proc ::gusset::column_layouts {netlist template rows offsets last_offset margin site} {
+    set grid [rule grid]
+    set pad_x [expr {[rule V1_a] + 2 * [rule V1_c1]}]
+    set reach [expr {2 * [dict get $template column] - [rule Cnt_a] / 2.0 - [rule M1_c1] - [rule M1_b] - $pad_x / 2.0}]
+    set ports [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS|VNW|VSUB)$}]
+
+    # breaks shared by both rows
+    set columns {}
+    set gate_columns {}
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] {
+            lappend columns [lindex $slot 1]
+            if {[lindex $slot 0] eq "gate"} {lappend gate_columns [lindex $slot 1]}
         }
     }
-    if {$nmos_widest > $nmos_room + 1e-9} {
-        error "gusset synth: NMOS width $nmos_widest um exceeds the template's [fmt $nmos_room] um"
+    set first [tcl::mathfunc::min {*}$columns]
+    set boundaries {}
+    foreach column [lsort -integer -unique $columns] {
+        if {$column > $first && $column % 2 == 0 && [expr {$column - 1}] ni $gate_columns
+                && [lsearch -integer -exact $columns [expr {$column - 1}]] < 0} {
+            lappend boundaries $column
+        }
     }
-    if {$pmos_widest > $pmos_room + 1e-9} {
-        error "gusset synth: PMOS width $pmos_widest um exceeds the template's [fmt $pmos_room] um"
+
+    # port places by segment
+    set places {}
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] offset [dict get $offsets $type] {
+            lassign $slot kind column item
+            set net [expr {$kind eq "contact" ? $item : [dict get $item g]}]
+            if {$net ni $ports} continue
+            set segment 0
+            foreach boundary $boundaries {
+                if {$column >= $boundary} {incr segment}
+            }
+            lappend places [list $segment $net $offset]
+        }
     }
+
+    set steps [expr {int(round($site / $grid))}]
+    set scored {}
+    for {set index 0} {$index < $steps} {incr index} {
+        set phase [expr {$index * $grid}]
+        set aligned {}
+        set added {}
+        set total 0.0
+        set distance 0.0
+        for {set segment 0} {$segment <= [llength $boundaries]} {incr segment} {
+            set members [lsearch -all -inline -index 0 -integer $places $segment]
+            set best ""
+            for {set step 0} {$step < ($segment ? $steps : 1)} {incr step} {
+                set extra [expr {$step * $grid}]
+                set hits {}
+                set sum 0.0
+                foreach member $members {
+                    lassign $member - net offset
+                    set x [expr {$phase + $total + $extra + $offset}]
+                    set off [expr {abs($x - $site * round($x / $site))}]
+                    if {$off <= $reach + 1e-9 && $net ni $aligned} {lappend hits $net}
+                    set sum [expr {$sum + $off}]
+                }
+                set hits [lsort -unique $hits]
+                if {$best eq "" || [llength $hits] > [llength [lindex $best 1]]} {
+                    set best [list $extra $hits $sum]
+                }
+            }
+            lassign $best extra hits sum
+            set total [expr {$total + $extra}]
+            set distance [expr {$distance + $sum}]
+            lappend added $total
+            lappend aligned {*}$hits
+        }
+        set missing [expr {[llength $ports] - [llength [lsort -unique $aligned]]}]
+        set sites [expr {int(ceil((2 * $margin + $last_offset + $total) / $site - 1e-6))}]
+        lappend scored [list $missing $sites [fmt $distance] $phase $added]
+    }
+
+    # the plain layout first, then distinct aligned ones, best first
+    set layouts [list [list 0.0 $offsets $last_offset]]
+    set seen {}
+    foreach entry [lsort -real -index 2 [lsort -integer -index 1 [lsort -integer -index 0 $scored]]] {
+        lassign $entry missing sites distance phase added
+        set key [list $missing $sites [lmap value $added {expr {int(round($value / $grid))}}]]
+        set near 0
+        foreach other $seen {
+            lassign $other other_key other_phase
+            if {[lrange $other_key 1 end] eq [lrange $key 1 end] && abs($other_phase - $phase) < $site / 4.0 - 1e-9} {
+                set near 1
+            }
+        }
+        if {$near} continue
+        lappend seen [list $key $phase]
+        set shifted [dict create]
+        set used 0.0
+        foreach type {n p} {
+            set list {}
+            foreach slot [dict get $rows $type] offset [dict get $offsets $type] {
+                set column [lindex $slot 1]
+                set segment 0
+                foreach boundary $boundaries {
+                    if {$column >= $boundary} {incr segment}
+                }
+                set value [expr {$offset + ($segment ? [lindex $added $segment] : 0.0)}]
+                lappend list $value
+                set used [expr {max($used, $value)}]
+            }
+            dict set shifted $type $list
+        }
+        lappend layouts [list $phase $shifted $used]
+        if {[llength $layouts] > $::gusset::synth_shifts} break
+    }
+    return $layouts
+}
+
+# Devices, contacts, gate contacts and poly of one placement.
+proc ::gusset::synth_geometry {netlist template rows offsets stages width x_left} {
+    set pitch [dict get $template pitch]
+    set step [dict get $template column]
 
     # gate contact reach
     set nmos_bottom [dict get $template nmos_bottom]
@@ -190,10 +360,9 @@ proc ::gusset::synth_plan {netlist template} {
         unset edge
     }
 
-    set plan [dict create width $width height $pitch x_left $x_left step $step \
+    return [dict create width $width height $pitch x_left $x_left step $step \
         devices $devices contacts $contacts gate_contacts $gate_contacts polys $polys \
         stages $stages]
-    return [synth_route $netlist $template $plan]
 }
 
 # Pins first, then every net on Metal1 and Metal2.
@@ -241,10 +410,17 @@ proc ::gusset::synth_route {netlist template plan} {
                 }
             }
         }
-        if {$gate <= 0} {
+        set external 0.0
+        if {[dict exists $notes loads $node]} {
+            set external [dict get $notes loads $node]
+        }
+        if {$gate + $external <= 0} {
+            if {$node in [dict get $netlist ports]} {
+                error "gusset synth: dynamic output $node drives no gate inside the cell, so its holding capacitance is unknown; state its least external load with \"*@ load $node CAPACITANCE\""
+            }
             error "gusset synth: dynamic node $node drives no gate, so its holding capacitance is unknown"
         }
-        dict set holding $node [expr {$gate + $diffusion}]
+        dict set holding $node [expr {$gate + $diffusion + $external}]
     }
 
     # Route at the rule spacing with a cost for running beside the clock,
@@ -374,7 +550,8 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     # Cells without a clock keep the clock track free for the slice's strap.
     set y [dict get $template clock_track_y]
     if {$clock_net ne ""} {
-        lappend fixed [list m2 $m2_edge [expr {$y - $track}] [expr {$width - $m2_edge}] [expr {$y + $track}] $clock_net]
+        set inset [dict get $template clock_inset]
+        lappend fixed [list m2 $inset [expr {$y - $track}] [expr {$width - $inset}] [expr {$y + $track}] $clock_net]
     } else {
         route::add m2 0 [expr {$y - $track}] $width [expr {$y + $track}] "(clock strap)" keepout
     }
@@ -635,14 +812,21 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
         }
     }
 
-    # labels: pins on Metal1, supplies on rails and guard tracks
+    # Port labels cover their pin pad, rail or track, so that the GDS
+    # carries pin shapes and tells ports from named inner nodes. They are
+    # sticky, because Magic otherwise trims a label to the Metal1 beside a
+    # via or gate contact in the pad and moves it off the pin grid.
     set places [dict create]
+    set pad_x [expr {[dict get $template pad_width] / 2.0}]
+    set pad_y [expr {[dict get $template pad_height] / 2.0}]
     dict for {port place} [dict get $plan pins] {
-        dict set places $port [concat $place metal1]
+        dict set places $port [concat $place $pad_x $pad_y metal1]
     }
-    foreach {port layer y} [list VSS metal1 0.0 VDD metal1 $height \
-            VSUB metal2 [dict get $template vsub_track_y] VNW metal2 [dict get $template vnw_track_y]] {
-        dict set places $port [list [expr {$width / 2.0}] $y $layer]
+    set rail [expr {[dict get $template rail_width] / 2.0}]
+    set track [expr {[dict get $template track_width] / 2.0}]
+    foreach {port layer y half} [list VSS metal1 0.0 $rail VDD metal1 $height $rail \
+            VSUB metal2 [dict get $template vsub_track_y] $track VNW metal2 [dict get $template vnw_track_y] $track] {
+        dict set places $port [list [expr {$width / 2.0}] $y [expr {$width / 2.0}] $half $layer]
     }
     set clock_net [dict get $netlist notes clock]
     set driven {}
@@ -665,9 +849,9 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
 
     set index 1
     foreach port [dict get $netlist ports] {
-        lassign [dict get $places $port] x y layer
-        box [um $x] [um $y] [um $x] [um $y]
-        label $port c $layer
+        lassign [dict get $places $port] x y half_x half_y layer
+        box [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] [um [expr {$x + $half_x}]] [um [expr {$y + $half_y}]]
+        label $port c -$layer
         port make $index
         if {$port in {VDD VNW}} {
             port use power
@@ -695,8 +879,6 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     writeall force $cell {*}[cellname list children $cell]
     cd $here
     gds write [file join [file normalize [file join $out gds]] $cell.gds]
-    file mkdir [file join $out lef]
-    lef write [file join [file normalize [file join $out lef]] $cell.lef]
 
     # extract with coupling, for the clock disturbance in the report
     set extracted [file normalize [file join $out ext $cell]]
@@ -715,7 +897,13 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
     lappend lines "# generated by: gusset synth $cell [dict get $netlist path]"
     lappend lines [format "cell %s: %.2f x %.2f um, %.2f um2, %d devices, %d sites" $cell $width $height \
         [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
+    lassign [dict get $plan attempts] tried extra
+    set limit [expr {($::gusset::synth_shifts + 1) * ($::gusset::synth_extra_sites + 1)}]
+    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width"
     set f_dist [dict get $template f_dist]
+    dict for {node load} [dict get $netlist notes loads] {
+        lappend lines [format "output %s: C_n counts its least external load of %.2f fF" $node $load]
+    }
     if {[dict size [dict get $plan distances]]} {
         lappend lines "coupling to the clock: routed estimate and Magic's extraction of the drawn cell; dV/VDD from the extraction"
         lappend lines [format "%-8s %7s %8s %8s %9s %9s %9s %7s  %s" node d_clk_um run_um C_n_fF routed_aF magic_aF spacing dV/VDD result]

@@ -1,4 +1,4 @@
-* NMOS-like latch whose output is a dynamic port
+* latch whose dynamic output port states no load
 .subckt gs_nl A B CLK Q VDD VSS VNW VSUB
 *@ clock CLK
 *@ stage hold n-latch Q

@@ -1,0 +1,134 @@
+# column layout tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass skip error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require gusset
+gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
+set template [::gusset::template_read template/slice.tcl]
+set step [dict get $template column]
+set site [dict get $template site]
+
+# helpers
+
+proc rounded {values} {
+    return [lmap value $values {format %.3f $value}]
+}
+
+# rows, offsets and span of a cell netlist
+proc columns_of {path} {
+    global step
+    set netlist [::gusset::netlist_read $path]
+    set rows [::gusset::place_columns [::gusset::stages_of [dict get $netlist devices]] \
+        [dict get $netlist notes dynamic]]
+    lassign [::gusset::column_offsets $rows $step] offsets span
+    return [list $netlist $rows $offsets $span]
+}
+
+# distance of each port's nearest column to the pin grid, for one layout
+proc port_distances {netlist rows offsets x_left} {
+    global site
+    set ports [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS|VNW|VSUB)$}]
+    set best [dict create]
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] offset [dict get $offsets $type] {
+            lassign $slot kind - item
+            set net [expr {$kind eq "contact" ? $item : [dict get $item g]}]
+            if {$net ni $ports} continue
+            set x [expr {$x_left + $offset}]
+            set distance [expr {abs($x - $site * round($x / $site))}]
+            if {![dict exists $best $net] || $distance < [dict get $best $net]} {
+                dict set best $net $distance
+            }
+        }
+    }
+    return [lmap port $ports {format %.3f [dict get $best $port]}]
+}
+
+# column offsets
+
+test synth-1.1 {a chain steps one column at a time and a break adds exactly Act_b of Activ} {
+    set device [dict create g A w 0.5]
+    set rows [dict create \
+        n [list [list contact 0 Y 0.5] [list gate 1 $device] [list contact 2 VSS 0.5] \
+            [list contact 4 VSS 0.5] [list gate 5 $device] [list contact 6 Y 0.5]] \
+        p {}]
+    lassign [::gusset::column_offsets $rows $step] offsets span
+    set pitch [expr {[::gusset::rule Cnt_a] + 2 * [::gusset::rule Cnt_c] + [::gusset::rule Act_b]}]
+    list [rounded [dict get $offsets n]] [format %.3f $span] [format %.3f $pitch]
+} {{0.000 0.255 0.510 1.020 1.275 1.530} 1.530 0.510}
+
+# first column position
+
+test synth-2.1 {a plain layout is centred} {
+    ::gusset::layout_left 0.0 1 3.0 4.32 0.46 0.48
+} 0.66
+
+test synth-2.2 {a plain layout that fits exactly between the margins is kept} {
+    format %.3f [::gusset::layout_left 0.0 1 3.40 4.32 0.46 0.48]
+} 0.460
+
+test synth-2.3 {a plain layout one grid step too wide does not fit} {
+    ::gusset::layout_left 0.0 1 3.41 4.32 0.46 0.48
+} {}
+
+test synth-2.4 {an aligned layout keeps its phase and starts past the margin} {
+    format %.3f [::gusset::layout_left 0.10 0 3.0 4.32 0.46 0.48]
+} 0.580
+
+test synth-2.5 {an aligned layout moves by whole sites toward the centre} {
+    format %.3f [::gusset::layout_left 0.10 0 1.0 4.32 0.46 0.48]
+} 1.540
+
+test synth-2.6 {an aligned layout that does not fit is refused, never moved under the margin} {
+    ::gusset::layout_left 0.10 0 3.30 4.32 0.46 0.48
+} {}
+
+test synth-2.7 {an aligned layout that fits exactly on the right is kept} {
+    format %.3f [::gusset::layout_left 0.10 0 3.28 4.32 0.46 0.48]
+} 0.580
+
+# layouts of the multiplexer
+
+lassign [columns_of cells/gs_mux2_x1.spice] mux mux_rows mux_offsets mux_span
+set margin [expr {[::gusset::rule Cnt_a] / 2.0 + [::gusset::rule Cnt_c] + [::gusset::rule NW_c]}]
+set layouts [::gusset::column_layouts $mux $template $mux_rows $mux_offsets $mux_span $margin $site]
+set pad_x [expr {[::gusset::rule V1_a] + 2 * [::gusset::rule V1_c1]}]
+set reach [expr {2 * $step - [::gusset::rule Cnt_a] / 2.0 - [::gusset::rule M1_c1] - [::gusset::rule M1_b] - $pad_x / 2.0}]
+
+test synth-3.1 {the first layout is the plain one} {
+    lassign [lindex $layouts 0] phase offsets span
+    list $phase [expr {$offsets eq $mux_offsets}] [format %.3f $span] [format %.3f $mux_span]
+} [list 0.0 1 [format %.3f $mux_span] [format %.3f $mux_span]]
+
+test synth-3.2 {the best aligned layout brings every port of the multiplexer within reach of the pin grid} {
+    lassign [lindex $layouts 1] phase offsets span
+    set width [expr {$site * ceil((2 * $margin + $span) / $site - 1e-6)}]
+    set x_left [::gusset::layout_left $phase 0 $span $width $margin $site]
+    set far {}
+    foreach distance [port_distances $mux $mux_rows $offsets $x_left] {
+        if {$distance > $reach + 1e-9} {lappend far $distance}
+    }
+    set far
+} {}
+
+test synth-3.3 {aligned layouts only ever add space at breaks} {
+    set shrunk 0
+    foreach layout [lrange $layouts 1 end] {
+        lassign $layout phase offsets
+        foreach type {n p} {
+            foreach old [dict get $mux_offsets $type] new [dict get $offsets $type] {
+                if {$new < $old - 1e-9} {incr shrunk}
+            }
+        }
+    }
+    set shrunk
+} 0
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
