@@ -1,0 +1,3 @@
+# template line without set
+set slice(pitch) 5.040
+slice(site) 0.480
