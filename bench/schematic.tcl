@@ -10,17 +10,49 @@ set corners {
     tt {section mos_tt vdd 1.2  temp 25  clock 1.0e9}
     ss {section mos_ss vdd 1.08 temp 125 clock 0.5e9}
     ff {section mos_ff vdd 1.32 temp 125 clock 1.0e9}
+    fs {section mos_fs vdd 1.2  temp 25  clock 1.0e9}
+    sf {section mos_sf vdd 1.2  temp 25  clock 1.0e9}
 }
 
 set cells {
-    gs_xor2_x1      {ports {A B Y VDD VSS VNW VSUB} test xor}
-    gs_dfftspc_r_x1 {ports {D CLK Q VDD VSS VNW VSUB} test register}
+    gs_xor2_x1         {ports {A B Y VDD VSS VNW VSUB} test gate}
+    gs_mux2_x1         {ports {A0 A1 S Y VDD VSS VNW VSUB} test gate}
+    gs_dfftspc_r_x1    {ports {D CLK Q VDD VSS VNW VSUB} test register}
+    gs_nlatch_nand2_x1 {ports {A B CLK Q VDD VSS VNW VSUB} test latch polarity 0}
+    gs_platch_nor2_x1  {ports {A B CLK Q VDD VSS VNW VSUB} test latch polarity 1}
 }
 
+# Describe the combinational cells and their kit counterparts
+set gates {
+    gs_xor2_x1 {
+        inputs {A B}
+        function {{a b} {expr {$a ^ $b}}}
+        kit sg13g2_xor2_1
+        kit_ports {Y A B}
+        states {{0 0} {1 0} {1 1} {0 1} {0 0} {0 1} {1 1} {1 0} {0 0}}
+    }
+    gs_mux2_x1 {
+        inputs {A0 A1 S}
+        function {{a0 a1 s} {expr {$s ? $a1 : $a0}}}
+        kit sg13g2_mux2_1
+        kit_ports {Y A0 A1 S}
+        states {
+            {0 0 0} {1 0 0} {0 0 0} {0 1 0} {0 1 1} {0 0 1} {0 1 1} {0 1 0} {1 1 0}
+            {1 0 0} {1 0 1} {1 0 0} {1 1 0} {1 1 1} {1 0 1} {1 1 1} {1 1 0} {0 1 0}
+        }
+    }
+}
+
+# Set the device sizes that the slice template can draw
+set length 0.13
+set width_limits {sg13_lv_nmos {0.30 0.96} sg13_lv_pmos {0.30 1.44}}
+
 # Set loads, stimulus and search limits
-set xor_load 10e-15
+set gate_load 10e-15
 set input_ramp 50e-12
-set xor_hold 1e-9
+set gate_hold 1e-9
+set latch_load 5e-15
+set latch_hold 1e-9
 set register_load 5e-15
 set register_bits {1 1 0 0 1 0 1 1 0}
 set setup_steps 7
@@ -45,6 +77,10 @@ proc ps {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
 
+proc femto {farads} {
+    return [format %.2f [expr {$farads * 1e15}]]
+}
+
 # Collect results
 set rows {}
 set failures 0
@@ -52,7 +88,7 @@ set failures 0
 proc row {label value unit verdict} {
     global rows failures
     lappend rows [list $label $value $unit $verdict]
-    if {$verdict eq "FAIL"} {
+    if {[string match FAIL* $verdict]} {
         incr failures
     }
 }
@@ -123,6 +159,7 @@ proc length_um {path number key text} {
 }
 
 proc read_cell {root path name expected_ports} {
+    global length width_limits
     set full [file join $root $path]
     if {![file readable $full]} {
         abort "cell netlist missing: $path"
@@ -193,17 +230,31 @@ proc read_cell {root path name expected_ports} {
             }
             dict set parameters [string tolower $key] $value
         }
-        foreach key {w l} {
+        foreach key {w l ng m} {
             if {![dict exists $parameters $key]} {
                 abort "$path:$number: $device has no $key"
             }
         }
+        foreach key {ng m} {
+            if {[dict get $parameters $key] ne "1"} {
+                abort "$path:$number: $device $key=[dict get $parameters $key], expected 1"
+            }
+        }
+
+        # Check the width against the template's device bands and the grid
+        lassign [dict get $width_limits $model] narrowest widest
         set width [length_um $path $number w [dict get $parameters w]]
         set steps [expr {$width / 0.005}]
-        if {$width < 0.15 || abs($steps - round($steps)) > 1e-6} {
-            abort "$path:$number: $device w=[dict get $parameters w] is under 0.15 um or off the 0.005 um grid"
+        if {abs($steps - round($steps)) > 1e-6} {
+            abort "$path:$number: $device w=[dict get $parameters w] is off the 0.005 um grid"
         }
-        length_um $path $number l [dict get $parameters l]
+        if {$width < $narrowest - 1e-9 || $width > $widest + 1e-9} {
+            abort "$path:$number: $device w=[dict get $parameters w] is outside $narrowest to $widest um for $model"
+        }
+        set gate_length [length_um $path $number l [dict get $parameters l]]
+        if {abs($gate_length - $length) > 1e-9} {
+            abort "$path:$number: $device l=[dict get $parameters l], expected ${length}u"
+        }
 
         # Instantiate as a subckt call because the kit wraps its PSP models in subckts
         lappend body "X$text"
@@ -219,6 +270,7 @@ proc read_cell {root path name expected_ports} {
 set netlist [file join cells $cell.spice]
 lassign [read_cell $root $netlist $cell [dict get $cells $cell ports]] subckt device_count
 say "schematic: $cell at $corner ($section, $vdd V, $temp C), $device_count devices from $netlist"
+set polarity [expr {[dict exists $cells $cell polarity] ? [dict get $cells $cell polarity] : 0}]
 
 # Start a fresh run folder
 set top [file join $root build bench schematic ${cell}_$corner]
@@ -316,98 +368,179 @@ proc logic_ok {voltage expected} {
     return [expr {abs($voltage - $expected * $vdd) <= 0.1 * $vdd}]
 }
 
-# Test the XOR
-proc run_xor {} {
-    global vdd half xor_load input_ramp xor_hold cell
+# Write a PWL source from an initial level and {start value} changes, each with the input ramp
+proc ramp_source {node initial changes} {
+    global vdd input_ramp
+    set previous $initial
+    set points [list 0 [expr {$initial * $vdd}]]
+    foreach change $changes {
+        lassign $change start value
+        if {$value == $previous} {
+            continue
+        }
+        lappend points [number $start] [expr {$previous * $vdd}] \
+            [number [expr {$start + $input_ramp}]] [expr {$value * $vdd}]
+        set previous $value
+    }
+    return "v$node $node 0 pwl([join $points { }])\n"
+}
 
-    set states {{0 0} {1 0} {1 1} {0 1} {0 0} {0 1} {1 1} {1 0} {0 0}}
+proc rail_node {value} {
+    return [lindex {0 high} $value]
+}
+
+# Measure each input's charge over one swing each way, divided by the swing
+proc input_capacitance {name title cases load} {
+    global vdd
+    set first 0.2e-9
+    set second 1.2e-9
+    set stop 2.2e-9
+
+    # Place one copy of the cell for each case, with its own input source starting at the given level
+    set deck [deck_header $title 0]
+    append deck "vdd vdd 0 $vdd\nvhigh high 0 $vdd\n"
+    set k 0
+    foreach case $cases {
+        lassign $case label instance start
+        append deck [ramp_source in$k $start [list [list $first [expr {1 - $start}]] [list $second $start]]]
+        append deck "x$k [string map [list IN in$k OUT out$k] $instance]\n"
+        append deck "cout$k out$k 0 $load\n"
+        append deck ".meas tran qa_$k integ i(vin$k) from=[number [expr {$first - 10e-12}]]\
+            to=[number [expr {$second - 10e-12}]]\n"
+        append deck ".meas tran qb_$k integ i(vin$k) from=[number [expr {$second - 10e-12}]] to=[number $stop]\n"
+        incr k
+    }
+    append deck "\n.tran 1p [number $stop] 0 2p\n\n[deck_footer]"
+    set values [simulate $name $deck]
+
+    # Report each case and the least of them, the load that the input is sure to present
+    set least {}
+    set k 0
+    foreach case $cases {
+        lassign $case label instance start
+        set charges [list [required $values qa_$k $name] [required $values qb_$k $name]]
+        if {$start} {
+            lassign $charges falling rising
+        } else {
+            lassign $charges rising falling
+        }
+
+        # The source delivers the rising edge's charge, so its current is negative there
+        set rising [expr {-$rising / $vdd}]
+        set falling [expr {$falling / $vdd}]
+        set verdict [expr {$rising > 0 && $falling > 0 ? "" : "FAIL"}]
+        row "Cin $label, rise/fall" "[femto $rising]/[femto $falling]" fF $verdict
+        foreach capacitance [list $rising $falling] {
+            if {$least eq "" || $capacitance < $least} {
+                set least $capacitance
+            }
+        }
+        incr k
+    }
+    row "  least Cin of these cases" [femto $least] fF ""
+}
+
+# Test a combinational cell beside its kit counterpart
+proc run_gate {} {
+    global vdd half gate_load input_ramp gate_hold cell gates
+    set inputs [dict get $gates $cell inputs]
+    set function [dict get $gates $cell function]
+    set kit [dict get $gates $cell kit]
+    set states [dict get $gates $cell states]
     set count [llength $states]
-    set stop [expr {$count * $xor_hold}]
+    set stop [expr {$count * $gate_hold}]
+    set nodes [string tolower $inputs]
 
     # Build input waveforms
     set sources {}
-    foreach index {0 1} input {a b} {
-        set previous [lindex $states 0 $index]
-        set points [list 0 [expr {$previous * $vdd}]]
-        for {set k 1} {$k < $count} {incr k} {
-            set value [lindex $states $k $index]
-            if {$value != $previous} {
-                set start [expr {$k * $xor_hold}]
-                lappend points [number $start] [expr {$previous * $vdd}] \
-                    [number [expr {$start + $input_ramp}]] [expr {$value * $vdd}]
-                set previous $value
-            }
-        }
-        append sources "v$input $input 0 pwl([join $points { }])\n"
+    foreach node $nodes {
+        set index [lsearch $nodes $node]
+        set changes [lmap state $states k [lsearch -all $states *] {
+            list [expr {$k * $gate_hold}] [lindex $state $index]
+        }]
+        append sources [ramp_source $node [lindex $states 0 $index] $changes]
     }
 
-    # Place the cell and the kit's XOR on the same inputs
+    # Place the cell and the kit's cell on the same inputs
+    set kit_nodes [lmap port [dict get $gates $cell kit_ports] {
+        expr {$port eq "Y" ? "yref" : [string tolower $port]}
+    }]
     set deck [deck_header "$cell logic and delay" 1]
     append deck "vdd vdd 0 $vdd\n"
     append deck $sources
-    append deck "xdut a b y vdd 0 vdd 0 $cell\n"
-    append deck "xref yref a b vdd 0 sg13g2_xor2_1\n"
-    append deck "cy y 0 $xor_load\ncref yref 0 $xor_load\n\n"
+    append deck "xdut [join $nodes] y vdd 0 vdd 0 $cell\n"
+    append deck "xref [join $kit_nodes] vdd 0 $kit\n"
+    append deck "cy y 0 $gate_load\ncref yref 0 $gate_load\n\n"
     append deck ".tran 1p [number $stop] 0 2p\n"
 
     # Add settle and delay measures
     set arcs {}
     for {set k 0} {$k < $count} {incr k} {
-        set at [number [expr {($k + 1) * $xor_hold - 20e-12}]]
+        set at [number [expr {($k + 1) * $gate_hold - 20e-12}]]
         append deck ".meas tran y_$k find v(y) at=$at\n"
         append deck ".meas tran yref_$k find v(yref) at=$at\n"
         if {$k == 0} {
             continue
         }
-        lassign [lindex $states [expr {$k - 1}]] a0 b0
-        lassign [lindex $states $k] a1 b1
-        if {$a0 != $a1} {
-            set input a
-            set edge [expr {$a1 ? "rise" : "fall"}]
-            set other "B=$b1"
-        } else {
-            set input b
-            set edge [expr {$b1 ? "rise" : "fall"}]
-            set other "A=$a1"
+        set before [lindex $states [expr {$k - 1}]]
+        set after [lindex $states $k]
+        set changed [lsearch -all -not -exact [lmap old $before new $after {expr {$old == $new}}] 1]
+        if {[llength $changed] != 1} {
+            abort "$cell state $k changes [llength $changed] inputs, expected one"
         }
-        set output [expr {($a1 ^ $b1) ? "rise" : "fall"}]
-        set from [number [expr {$k * $xor_hold - 10e-12}]]
+        set output_before [apply $function {*}$before]
+        set output_after [apply $function {*}$after]
+        if {$output_before == $output_after} {
+            continue
+        }
+        set index [lindex $changed 0]
+        set input [lindex $nodes $index]
+        set edge [expr {[lindex $after $index] ? "rise" : "fall"}]
+        set others {}
+        foreach name $inputs value $after {
+            if {$name ne [lindex $inputs $index]} {
+                lappend others $name=$value
+            }
+        }
+        set output [expr {$output_after ? "rise" : "fall"}]
+        set from [number [expr {$k * $gate_hold - 10e-12}]]
         foreach probe {y yref} {
             append deck ".meas tran d${probe}_$k trig v($input) val=$half td=$from $edge=1\
                 targ v($probe) val=$half td=$from $output=1\n"
             append deck ".meas tran s${probe}_$k trig v($probe) val=[expr {$output eq "rise" ? 0.1 : 0.9} * $vdd] td=$from $output=1\
                 targ v($probe) val=[expr {$output eq "rise" ? 0.9 : 0.1} * $vdd] td=$from $output=1\n"
         }
-        lappend arcs [list $k "[string toupper $input] $edge, $other, Y $output"]
+        lappend arcs [list $k [lindex $inputs $index] "[lindex $inputs $index] $edge, [join $others { }], Y $output"]
     }
     append deck "\n[deck_footer]"
 
-    say "  logic and delay run, 10 fF load, 50 ps input ramps"
+    say "  logic and delay run, [format %g [expr {$gate_load * 1e15}]] fF load, [format %g [expr {$input_ramp * 1e12}]] ps input ramps, $count states"
     set values [simulate logic $deck]
 
     # Check every state
     set good 0
     set good_ref 0
     for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $states $k] a b
-        set expected [expr {$a ^ $b}]
+        set state [lindex $states $k]
+        set expected [apply $function {*}$state]
         if {[logic_ok [required $values y_$k logic] $expected]} {
             incr good
         } else {
-            say "    A=$a B=$b: Y=[format %.3f [dict get $values y_$k]] V, expected $expected"
+            set names [join [lmap name $inputs value $state {string cat $name = $value}] { }]
+            say "    $names: Y=[format %.3f [dict get $values y_$k]] V, expected $expected"
         }
         if {[logic_ok [required $values yref_$k logic] $expected]} {
             incr good_ref
         }
     }
     row "logic states, Y within 10 % of rail" $good/$count "" [expr {$good == $count ? "pass" : "FAIL"}]
-    row "logic states, sg13g2_xor2_1" $good_ref/$count "" [expr {$good_ref == $count ? "pass" : "FAIL"}]
+    row "logic states, $kit" $good_ref/$count "" [expr {$good_ref == $count ? "pass" : "FAIL"}]
 
     # Report arcs
-    set worst 0.0
-    set worst_ref 0.0
+    set worst {}
+    set worst_ref {}
     foreach arc $arcs {
-        lassign $arc k label
+        lassign $arc k input label
         set missing {}
         foreach key [list dy_$k sy_$k dyref_$k syref_$k] {
             if {![dict exists $values $key]} {
@@ -422,16 +555,320 @@ proc run_xor {} {
         set delay_ref [dict get $values dyref_$k]
 
         # Reject a crossing found in a later state
-        if {$delay >= $xor_hold} {
-            row "tpd $label" "[ps $delay] ps" "" FAIL
+        if {$delay >= $gate_hold || $delay_ref >= $gate_hold} {
+            row "tpd $label" "[ps $delay] ps" "" "FAIL (kit [ps $delay_ref] ps)"
             continue
         }
-        set worst [expr {max($worst, $delay)}]
-        set worst_ref [expr {max($worst_ref, $delay_ref)}]
+        foreach key [list $input all] {
+            if {![dict exists $worst $key] || $delay > [dict get $worst $key]} {
+                dict set worst $key $delay
+            }
+            if {![dict exists $worst_ref $key] || $delay_ref > [dict get $worst_ref $key]} {
+                dict set worst_ref $key $delay_ref
+            }
+        }
         row "tpd $label" [ps $delay] ps "kit [ps $delay_ref]"
         row "  slew 10-90 %" [ps [dict get $values sy_$k]] ps "kit [ps [dict get $values syref_$k]]"
     }
-    row "worst tpd" [ps $worst] ps "kit [ps $worst_ref]"
+
+    # Report the worst arc from each input and overall
+    foreach key [list {*}$inputs all] {
+        set label [expr {$key eq "all" ? "worst tpd" : "worst tpd from $key"}]
+        if {![dict exists $worst $key]} {
+            row $label none "" FAIL
+            continue
+        }
+        row $label [ps [dict get $worst $key]] ps "kit [ps [dict get $worst_ref $key]]"
+    }
+}
+
+# Test the NMOS-like latches
+
+# Map a level of the n-latch form onto the cell, because the p-latch is its exact dual
+proc level {logical} {
+    global polarity
+    return [expr {$logical ^ $polarity}]
+}
+
+proc nand {a b} {
+    return [expr {($a && $b) ? 0 : 1}]
+}
+
+proc edge_word {value} {
+    return [expr {$value ? "rise" : "fall"}]
+}
+
+proc inputs_label {a b} {
+    return "A=[level $a] B=[level $b]"
+}
+
+# Hold the latch transparent and step the inputs through every state
+proc latch_transparent {} {
+    global vdd half latch_load latch_hold cell
+    set states {{0 0} {0 1} {1 1} {1 0} {1 1} {0 1}}
+    set count [llength $states]
+    set stop [expr {$count * $latch_hold}]
+
+    # Build input waveforms and keep CLK at its transparent level
+    set deck [deck_header "$cell transparent phase" 0]
+    append deck "vdd vdd 0 $vdd\n"
+    foreach index {0 1} node {a b} {
+        set changes [lmap state $states k [lsearch -all $states *] {
+            list [expr {$k * $latch_hold}] [level [lindex $state $index]]
+        }]
+        append deck [ramp_source $node [level [lindex $states 0 $index]] $changes]
+    }
+    append deck "vclk clk 0 [expr {[level 1] * $vdd}]\n"
+    append deck "xdut a b clk q vdd 0 vdd 0 $cell\n"
+    append deck "cq q 0 $latch_load\n\n"
+    append deck ".tran 1p [number $stop] 0 2p\n"
+
+    # Add level, supply current and delay measures
+    set arcs {}
+    for {set k 0} {$k < $count} {incr k} {
+        set at [number [expr {($k + 1) * $latch_hold - 20e-12}]]
+        append deck ".meas tran q_$k find v(q) at=$at\n"
+        append deck ".meas tran i_$k find i(vdd) at=$at\n"
+        if {$k == 0} {
+            continue
+        }
+        lassign [lindex $states [expr {$k - 1}]] a0 b0
+        lassign [lindex $states $k] a1 b1
+        if {[nand $a0 $b0] == [nand $a1 $b1]} {
+            continue
+        }
+        if {$a0 != $a1} {
+            set input a
+            set edge [edge_word [level $a1]]
+            set other "B=[level $b1]"
+        } else {
+            set input b
+            set edge [edge_word [level $b1]]
+            set other "A=[level $a1]"
+        }
+        set output [edge_word [level [nand $a1 $b1]]]
+        set from [number [expr {$k * $latch_hold - 10e-12}]]
+        append deck ".meas tran d_$k trig v($input) val=$half td=$from $edge=1\
+            targ v(q) val=$half td=$from $output=1\n"
+        lappend arcs [list $k $output "[string toupper $input] $edge, $other, Q $output"]
+    }
+    append deck "\n[deck_footer]"
+
+    say "  transparent run, CLK=[level 1], [format %g [expr {$latch_load * 1e15}]] fF load, $count input states"
+    set values [simulate transparent $deck]
+
+    # Keep the worst level and the largest current of each state
+    set levels {}
+    set currents {}
+    for {set k 0} {$k < $count} {incr k} {
+        set state [lindex $states $k]
+        set voltage [required $values q_$k transparent]
+        set current [expr {-[required $values i_$k transparent]}]
+        if {[level [nand {*}$state]]} {
+            set worse [expr {[dict exists $levels $state] ? min($voltage, [dict get $levels $state]) : $voltage}]
+        } else {
+            set worse [expr {[dict exists $levels $state] ? max($voltage, [dict get $levels $state]) : $voltage}]
+        }
+        dict set levels $state $worse
+        dict set currents $state [expr {[dict exists $currents $state] ? max($current, [dict get $currents $state]) : $current}]
+    }
+
+    # Report each state, the ratioed ones with their supply current
+    set lowest_high {}
+    set highest_low {}
+    dict for {state voltage} $levels {
+        lassign $state a b
+        set expected [level [nand $a $b]]
+        set ratioed [nand $a $b]
+        set label "Q, [inputs_label $a $b][expr {$ratioed ? " (ratioed)" : ""}]"
+        row $label [format %.3f [expr {$voltage / $vdd}]] VDD ""
+        if {$ratioed} {
+            row "  static supply current" [format %.1f [expr {[dict get $currents $state] * 1e6}]] uA ""
+        }
+        if {$expected && ($lowest_high eq "" || $voltage < [lindex $lowest_high 0])} {
+            set lowest_high [list $voltage [inputs_label $a $b]]
+        }
+        if {!$expected && ($highest_low eq "" || $voltage > [lindex $highest_low 0])} {
+            set highest_low [list $voltage [inputs_label $a $b]]
+        }
+    }
+
+    # Judge the swing, which contains the ratioed level
+    foreach {name extreme expected} [list "highest low level" $highest_low 0 "lowest high level" $lowest_high 1] {
+        lassign $extreme voltage label
+        row "$name of Q ($label)" [format %.3f [expr {$voltage / $vdd}]] VDD \
+            [expr {[logic_ok $voltage $expected] ? "pass" : "FAIL"}]
+    }
+
+    # Report data-to-Q arcs
+    set worst {}
+    foreach arc $arcs {
+        lassign $arc k output label
+        if {![dict exists $values d_$k]} {
+            row "tpd $label" "no d_$k" "" FAIL
+            continue
+        }
+        set delay [dict get $values d_$k]
+        if {$delay >= $latch_hold} {
+            row "tpd $label" "[ps $delay] ps" "" FAIL
+            continue
+        }
+        if {![dict exists $worst $output] || $delay > [dict get $worst $output]} {
+            dict set worst $output $delay
+        }
+        row "tpd $label" [ps $delay] ps ""
+    }
+    foreach output {rise fall} {
+        if {![dict exists $worst $output]} {
+            row "worst data-to-Q, Q $output" none "" FAIL
+            continue
+        }
+        row "worst data-to-Q, Q $output" [ps [dict get $worst $output]] ps ""
+    }
+}
+
+# Clock the latch, closing it with inputs that move the allowed way and then the wrong way
+proc latch_clocked {} {
+    global corners corner vdd half latch_load input_ramp cell
+    set period [expr {1.0 / [dict get $corners $corner clock]}]
+    set ramp [expr {0.1 * $period}]
+    set cycles 7
+    set stop [expr {($cycles + 1) * $period}]
+
+    # List input changes in the n-latch form as {cycle phase input value}, each at mid-phase
+    set initial {0 1}
+    set changes {
+        {1 hold 0 1}
+        {3 transparent 1 0} {3 hold 1 1}
+        {4 hold 0 0}
+        {5 transparent 0 1} {5 hold 1 0}
+        {6 transparent 0 0} {6 hold 0 1} {6 hold 1 1}
+    }
+
+    # Work out Q in each cycle
+    set inputs $initial
+    set held [nand {*}$initial]
+    set plan {}
+    set events {{} {}}
+    for {set k 1} {$k <= $cycles} {incr k} {
+        set clocked [expr {[nand {*}$inputs] != $held}]
+        set moves {}
+        set wrong 0
+        foreach phase {transparent hold} {
+            foreach change [lsearch -all -inline -index 1 $changes $phase] {
+                lassign $change cycle - index value
+                if {$cycle != $k} {
+                    continue
+                }
+                set offset [expr {$phase eq "transparent" ? 0.25 : 0.75}]
+                set start [expr {($k + $offset) * $period - $input_ramp / 2}]
+                lset events $index [list {*}[lindex $events $index] [list $start [level $value]]]
+                lset inputs $index $value
+                if {$phase eq "hold"} {
+                    lappend moves "[lindex {A B} $index] [expr {[level $value] ? "rises" : "falls"}]"
+                    if {!$value} {
+                        set wrong 1
+                    }
+                }
+            }
+            if {$phase eq "transparent"} {
+                set output [nand {*}$inputs]
+            }
+        }
+        lappend plan [list $k $clocked $output $moves $wrong]
+
+        # A wrong-way input turns a PMOS on in the n-latch form and pulls a held 0 up
+        set held [expr {$wrong ? 1 : $output}]
+    }
+
+    # Place the latch on the bench's clock
+    set deck [deck_header "$cell clocked at [format %.3f [expr {1e-9 / $period}]] GHz" 0]
+    append deck "vdd vdd 0 $vdd\n"
+    append deck "vclk clk 0 pulse([expr {[level 0] * $vdd}] [expr {[level 1] * $vdd}]\
+        [number [expr {$period - $ramp / 2}]] [number $ramp] [number $ramp]\
+        [number [expr {0.5 * $period - $ramp}]] [number $period])\n"
+    foreach index {0 1} node {a b} {
+        append deck [ramp_source $node [level [lindex $initial $index]] [lindex $events $index]]
+    }
+    append deck "xdut a b clk q vdd 0 vdd 0 $cell\n"
+    append deck "cq q 0 $latch_load\n\n"
+    append deck ".tran [number [expr {$period / 1000}]] [number $stop] 0 [number [expr {$period / 200}]]\n"
+
+    # Add clock-to-Q and hold-window measures
+    foreach entry $plan {
+        lassign $entry k clocked output
+        set edge [expr {$k * $period - $ramp / 2}]
+        if {$clocked} {
+            append deck ".meas tran c_$k trig v(clk) val=$half td=[number $edge] [edge_word [level 1]]=1\
+                targ v(q) val=$half td=[number $edge] [edge_word [level $output]]=1\n"
+        }
+        set from [number [expr {($k + 0.5) * $period + $ramp / 2}]]
+        set to [number [expr {($k + 1) * $period - $ramp / 2}]]
+        append deck ".meas tran hmax_$k max v(q) from=$from to=$to\n"
+        append deck ".meas tran hmin_$k min v(q) from=$from to=$to\n"
+    }
+    append deck "\n[deck_footer]"
+
+    say "  clocked run at [format %.3f [expr {1e-9 / $period}]] GHz, $cycles cycles, inputs change mid-phase"
+    set values [simulate clocked $deck]
+
+    # Report clock-to-Q
+    set worst {}
+    foreach entry $plan {
+        lassign $entry k clocked output
+        if {!$clocked} {
+            continue
+        }
+        set direction [edge_word [level $output]]
+        if {![dict exists $values c_$k] || [dict get $values c_$k] >= 0.5 * $period} {
+            row "CLK-to-Q at edge $k, Q $direction" [expr {[dict exists $values c_$k] ? "[ps [dict get $values c_$k]] ps" : "failed"}] "" FAIL
+            continue
+        }
+        if {$worst eq "" || [dict get $values c_$k] > [lindex $worst 0]} {
+            set worst [list [dict get $values c_$k] $direction]
+        }
+    }
+    if {$worst eq ""} {
+        row "CLK-to-Q" none "" FAIL
+    } else {
+        row "CLK-to-Q, Q [lindex $worst 1] (worst edge)" [ps [lindex $worst 0]] ps ""
+    }
+
+    # Judge each hold phase by how far Q moves toward the other rail
+    foreach entry $plan {
+        lassign $entry k clocked output moves wrong
+        if {[level $output]} {
+            set share [expr {100.0 * ($vdd - [required $values hmin_$k clocked]) / $vdd}]
+        } else {
+            set share [expr {100.0 * [required $values hmax_$k clocked] / $vdd}]
+        }
+        set label "hold $k, Q=[level $output], [expr {[llength $moves] ? [join $moves { and }] : "inputs steady"}]"
+        if {$wrong} {
+            row "$label (wrong way)" [format %.1f $share] "% VDD" [expr {$share > 10.0 ? "disturbed" : "FAIL"}]
+        } else {
+            row $label [format %.1f $share] "% VDD" [expr {$share <= 10.0 ? "pass" : "FAIL"}]
+        }
+    }
+}
+
+proc run_latch {} {
+    global cell latch_load
+    latch_transparent
+    latch_clocked
+
+    # Measure the data inputs' capacitance with Q moving, with Q held and with the latch closed
+    set cases {}
+    foreach input {A B} {
+        foreach {clock other} {1 1 1 0 0 1} {
+            set rail [rail_node [level $other]]
+            set nodes [expr {$input eq "A" ? "IN $rail" : "$rail IN"}]
+            set other_name [expr {$input eq "A" ? "B" : "A"}]
+            lappend cases [list "$input, CLK=[level $clock] $other_name=[level $other]" \
+                "$nodes [rail_node [level $clock]] OUT vdd 0 vdd 0 $cell" [level 0]]
+        }
+    }
+    say "  input capacitance run, [llength $cases] cases"
+    input_capacitance capacitance "$cell input capacitance" $cases $latch_load
 }
 
 # Test the register
@@ -547,7 +984,7 @@ proc setup_point {name period direction setup} {
 }
 
 proc run_register {} {
-    global corners corner register_bits setup_steps fmax_bounds fmax_steps vdd
+    global corners corner register_bits setup_steps fmax_bounds fmax_steps vdd cell register_load
 
     set clock [dict get $corners $corner clock]
     set period [expr {1.0 / $clock}]
@@ -627,6 +1064,14 @@ proc run_register {} {
         row "setup D $direction (clock-to-Q +10 %)" [ps $high] ps $verdict
     }
 
+    # Measure the capacitance of D in both clock phases
+    set cases {}
+    foreach clock {0 1} {
+        lappend cases [list "D, CLK=$clock" "IN [rail_node $clock] OUT vdd 0 vdd 0 $cell" 0]
+    }
+    say "  input capacitance run, [llength $cases] cases"
+    input_capacitance capacitance "$cell input capacitance" $cases $register_load
+
     # Search maximum clock at tt only
     if {$corner ne "tt"} {
         return
@@ -659,10 +1104,10 @@ proc run_register {} {
 }
 
 # Run the tests
-if {[dict get $cells $cell test] eq "xor"} {
-    run_xor
-} else {
-    run_register
+switch -- [dict get $cells $cell test] {
+    gate {run_gate}
+    register {run_register}
+    latch {run_latch}
 }
 
 print_table "$cell at $corner ($section, $vdd V, $temp C), run folder [file join build bench schematic ${cell}_$corner]"

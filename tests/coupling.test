@@ -82,7 +82,7 @@ test coupling-1.5 {a missing extraction fails} -body {
 
 # Every dynamic node keeps within f_dist. A cell listed as a miss must
 # still miss, so that its row leaves signoff/pending once it is mended.
-foreach cell {gs_dfftspc_r_x1} {
+foreach cell {gs_dfftspc_r_x1 gs_nlatch_nand2_x1 gs_platch_nor2_x1} {
     test coupling-2.$cell "every dynamic node of $cell keeps the clock disturbance within f_dist" {
         set above {}
         dict for {node share} [disturbances [file join $root build reports $cell.txt]] {

@@ -49,7 +49,7 @@ disturbance that the routed clock couples onto the node, as a share of VDD.
 | gs_dfftspc_r_x1 | rising-edge TSPC register with a static output | 31.45 | sg13g2_dfrbp_1 (52.6) |
 
 The areas come from the cell reports of `make`. The netlists are sized with the schematic testbench
-`tclsh bench/schematic.tcl CELL tt|ss` (see `doc/cells/sizing.md`).
+`tclsh bench/schematic.tcl CELL tt|ss|ff|fs|sf` (see `doc/cells/sizing.md`).
 
 ## Repository
 
