@@ -51,8 +51,9 @@ test or run that covers it. A finding whose part is not built yet names the part
      - every cell fails
      - Pins are drawn first, on a recorded pin track at an x on the 0.48 um grid. Internal nets are
        routed afterwards.
-     - ``tests/pins.test`` on every built cell's LEF. The template checker follows with the next
-       cells.
+     - ``checks/template_check.py`` on every built cell in ``make test`` (pin label on a track and
+       on the grid, pin shape and Metal1 pad around it), with ``tests/template_check.test``
+       template_check-5.1 to 5.12; ``tests/pins.test`` on every built cell's LEF.
    * - R6
      - The fmax search never simulates its bounds, so a dead block reports the low end as fmax.
      - false figures
@@ -63,8 +64,11 @@ test or run that covers it. A finding whose part is not built yet names the part
      - The NMOS-like n-latch's output rises while it holds, and its ratioed high level at ss and
        125 C may fall outside 10 % of the rail.
      - logic check fails
-     - ``precharge`` and ``levels`` for both latches, from an ss run at 125 C.
-     - signoff logic on the latches (not drawn yet).
+     - ``precharge`` and ``levels`` for both latches. The schematic bench showed that tt, ff and
+       fs, not ss, set the n-latch's ratioed level, so the bench judges the level at tt, ss, ff, fs
+       and sf, and the PMOS is sized for fs (0.907 VDD with 1.35 um).
+     - ``bench/schematic.tcl`` latch test at five corners (``doc/cells/sizing.md``); signoff logic on
+       the latches once their Verilog models exist.
    * - R8
      - CI runs 120 minutes, and decks in a fresh folder with an empty HOME find no PSP models.
      - CI fails
@@ -98,8 +102,9 @@ test or run that covers it. A finding whose part is not built yet names the part
      - space
      - A guard frame for each slice: a ptap1 strip with its VSUB track at the VSS edge and an ntap1
        strip with its VNW track at the VDD edge. The gap between NMOS and PMOS is not ringed.
-     - ``template/slice.tcl`` and signoff drc and abutment on every drawn cell. The template
-       checker follows.
+     - ``checks/template_check.py`` in ``make test`` (ptap1 and ntap1 strips, VSUB and VNW tracks,
+       rails, NWell and pSD edges of every cell) with ``tests/template_check.test``
+       template_check-4.x, 6.x, 7.x and 8.x; signoff drc and abutment on the five drawn cells.
    * - S1
      - A LOAD while the block runs clears ERR but not the checker's history, so the first new bits
        are compared with old ones and ERR rises on a sound block. Power-up with the lock flag set
@@ -131,8 +136,10 @@ test or run that covers it. A finding whose part is not built yet names the part
    * - V4
      - A dynamic output port that drives no gate inside the cell aborts synth.
      - cell fails
-     - None yet; the NMOS-like latches need a stated external load.
-     - ``tests/magic.tcl`` magic-3.4; ``miss:synth:dynamic-port``.
+     - The netlist states the port's least external load (``*@ load Q 1.0f``, the least input
+       capacitance of a latch input that the bench measured), and synth counts it in C_n. A port
+       with no stated load aborts naming the annotation.
+     - ``tests/magic.tcl`` magic-3.4, 3.7 and 3.8; ``tests/netlist.test`` netlist-3.1 to 3.5.
    * - V5
      - Cells without a clock put Metal2 into the clock band, 0.15 um from the slice's strap.
      - check fails

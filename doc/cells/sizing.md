@@ -403,6 +403,11 @@ rising D discharges X, which then stays low while D falls again. The lowest figu
 for an n-latch input and 2.08 fF for D of the register, and ss gives the lowest figures of the
 three corners.
 
+As a bound on the method, the full gate oxide of the devices on A of the n-latch (1.35 x 0.13 um at
+the model's 15.4 fF/um2) is 2.70 fF, and the bench reads 1.87 to 2.43 fF at tt, which is where a
+gate that is partly depleted or off should lie. This bound is a hand figure, not a second
+simulation.
+
 The least of all is 1.08 fF, a p-latch input at ss with its clock high. Both latches therefore
 state a least load of 1.0 fF on Q (`*@ load Q 1.0f`), and `gusset synth` counts it in the holding
 capacitance of Q when it sizes the clock distance.
