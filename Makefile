@@ -26,7 +26,7 @@ lef: cells
 unit: cells
 	@$(TIMED) unit-tcl tclsh tests/all.tcl
 	@$(TIMED) $(QUIET) unit-magic env GUSSET_KIT=$(KIT) $(MAGIC) tests/magic.tcl
-	@$(TIMED) template-check $(PYTHON_EXE) checks/template_check.py --template template/slice.tcl $(CELLS:%=$(BUILD)/gds/%.gds)
+	@$(TIMED) template-check $(PYTHON_EXE) checks/template_check.py --template template/slice.tcl --cells cells $(CELLS:%=$(BUILD)/gds/%.gds)
 
 signoff:
 	@$(TIMED) signoff signoff run signoff/gusset.toml

@@ -14,6 +14,8 @@ LAYERS = {
     "Metal1 pin": (8, 2),
     "Metal1 text": (8, 25),
     "Metal2": (10, 0),
+    "Metal2 pin": (10, 2),
+    "Metal2 text": (10, 25),
     "NWell": (31, 0),
     "pSD": (14, 0),
     "prBoundary": (189, 4),
@@ -27,6 +29,7 @@ NUMBERS = (
 POSITIVE = ("pitch", "site", "rail_width", "pad_width", "pad_height", "track_width", "pin_grid")
 GUARDS = ("m2track",)
 SUPPLIES = ("VDD", "VSS")
+GUARD_NETS = ("VSUB", "VNW")
 
 LINE = re.compile(r"set slice\(([A-Za-z_][A-Za-z0-9_]*)\) (.*)$")
 WORD = re.compile(r"[^\s{}\[\]$\"\\;]+$")
@@ -330,38 +333,97 @@ def check_rails(cell, template, width):
         check_bar(cell, metal1, f"Metal1 {name} rail", y - half, y + half, 0.0, width, True, False)
 
 
-# A label on a Metal1 pin shape is a port; other Metal1 labels name inner
-# nodes for probing and are left alone.
-def check_pins(cell, template):
+# Ports of a cell from the .subckt line of its netlist.
+def read_ports(folder, name):
+    path = os.path.join(folder, f"{name}.spice")
+    if not os.path.isfile(path):
+        raise CellError(f"{path}: netlist missing, the port list of {name} comes from it")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    records = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+") and records:
+            records[-1] = (records[-1][0], records[-1][1] + " " + line[1:])
+        else:
+            records.append((number, line))
+    for number, line in records:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            if not ports:
+                raise CellError(f"{path}:{number}: .subckt {name} has no ports")
+            return ports
+    raise CellError(f"{path}: no .subckt {name}")
+
+
+def pin_boxes(cell, layer):
+    index = cell.layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return []
+    return [shape.bbox() for shape in cell.top.shapes(index).each() if not shape.is_text()]
+
+
+def holders_of(boxes, x_units, y_units):
+    return [number for number, pin in enumerate(boxes)
+            if pin.left <= x_units <= pin.right and pin.bottom <= y_units <= pin.top]
+
+
+# Every port carries a label on a pin shape of its layer: VSUB and VNW on
+# Metal2, the others on Metal1. Other labels name inner nodes for probing.
+def check_pins(cell, template, ports, width):
     metal1 = cell.region("Metal1")
-    index = cell.layout.find_layer(*LAYERS["Metal1 pin"])
-    pin_boxes = []
-    if index is not None:
-        pin_boxes = [shape.bbox() for shape in cell.top.shapes(index).each() if not shape.is_text()]
-    labels = cell.texts("Metal1 text")
-    names = {name for name, _, _ in labels}
-    for supply in SUPPLIES:
-        if supply not in names:
-            cell.find(f"Metal1 text (8/25) has no {supply} label, template VDD and VSS labels on the rails")
     frame = metal1.bbox()
     grid = template["pin_grid"]
     half_width = template["pad_width"] / 2.0
     half_height = template["pad_height"] / 2.0
-    labelled = set()
     inner = []
-    for name, x_units, y_units in labels:
-        holders = [number for number, pin in enumerate(pin_boxes)
-                   if pin.left <= x_units <= pin.right and pin.bottom <= y_units <= pin.top]
-        labelled.update(holders)
-        if name in SUPPLIES:
-            if not holders:
-                cell.find(f"Metal1 {name} label has no pin shape (8/2) under it, template a pin on the rail")
+    for metal in ("Metal1", "Metal2"):
+        boxes = pin_boxes(cell, f"{metal} pin")
+        labelled = set()
+        for name, x_units, y_units in cell.texts(f"{metal} text"):
+            holders = holders_of(boxes, x_units, y_units)
+            labelled.update(holders)
+            if name not in ports:
+                if holders:
+                    cell.find(f"{metal} label {name} lies on a pin shape but {name} is no port of the cell")
+                else:
+                    inner.append(name)
+        for number, pin in enumerate(boxes):
+            if number not in labelled:
+                cell.find(f"{metal} pin shape at {box_text(cell, pin)} has no label")
+
+    for port in ports:
+        metal = "Metal2" if port in GUARD_NETS else "Metal1"
+        layer = LAYERS[f"{metal} pin"]
+        boxes = pin_boxes(cell, f"{metal} pin")
+        places = [(x, y, holders_of(boxes, x, y)) for name, x, y in cell.texts(f"{metal} text") if name == port]
+        places = [place for place in places if place[2]]
+        if not places:
+            cell.find(f"port {port} has no {metal} label on a pin shape ({layer[0]}/{layer[1]})")
             continue
-        if not holders:
-            inner.append(name)
-            continue
+        if len(places) > 1:
+            cell.find(f"port {port} has {len(places)} {metal} labels on pin shapes, template one")
+        x_units, y_units, holders = places[0]
+        if len(holders) > 1:
+            cell.find(f"port {port} label lies on {len(holders)} pin shapes, template one")
+        shape = boxes[holders[0]]
         x, y = cell.microns(x_units), cell.microns(y_units)
-        label = f"Metal1 pin {name}"
+
+        # check guard track pins against their tracks
+        if port in GUARD_NETS:
+            key = "vsub_track_y" if port == "VSUB" else "vnw_track_y"
+            track = template[key]
+            half = template["track_width"] / 2.0
+            for edge, drawn, wanted in (
+                    ("left", shape.left, 0.0), ("right", shape.right, width),
+                    ("bottom", shape.bottom, track - half), ("top", shape.top, track + half)):
+                if not same(cell.microns(drawn), wanted):
+                    cell.find(f"Metal2 pin {port} pin shape {edge} edge at {um(cell.microns(drawn))} um, "
+                              f"template {um(wanted)} um")
+            continue
+        if port in SUPPLIES:
+            continue
+        label = f"Metal1 pin {port}"
 
         # check the label against the pin grid and tracks
         nearest_x = round(x / grid) * grid
@@ -372,9 +434,6 @@ def check_pins(cell, template):
             cell.find(f"{label} label y at {um(y)} um, template {um(nearest_y)} um (nearest pin track)")
 
         # check the pin shape against the pad around the label
-        if len(holders) > 1:
-            cell.find(f"{label} label lies on {len(holders)} pin shapes, template one pad")
-        shape = pin_boxes[holders[0]]
         for edge, drawn, wanted in (
                 ("left", shape.left, x - half_width), ("right", shape.right, x + half_width),
                 ("bottom", shape.bottom, y - half_height), ("top", shape.top, y + half_height)):
@@ -407,11 +466,6 @@ def check_pins(cell, template):
         if not short and not gaps.is_empty():
             cell.find(f"{label} pad not covered at {box_text(cell, gaps.bbox())}, "
                       f"template a {um(template['pad_width'])} x {um(template['pad_height'])} um pad")
-
-    # every pin shape carries a label
-    for number, pin in enumerate(pin_boxes):
-        if number not in labelled:
-            cell.find(f"Metal1 pin shape at {box_text(cell, pin)} has no label")
     return inner
 
 
@@ -498,8 +552,9 @@ def check_clock(cell, template, width):
     return "clock track"
 
 
-def check_cell(path, template):
+def check_cell(path, template, netlists):
     cell = Cell(path)
+    ports = read_ports(netlists, cell.name)
     print(f"template_check: checking {cell.name} from {path}", flush=True)
     boundary = check_boundary(cell, template)
     if boundary is None:
@@ -508,7 +563,7 @@ def check_cell(path, template):
         return False
     right, width, height, sites = boundary
     check_rails(cell, template, right)
-    inner = check_pins(cell, template)
+    inner = check_pins(cell, template, ports, right)
     check_nwell(cell, template, right)
     check_psd(cell, template, right)
     check_guards(cell, template, right)
@@ -526,6 +581,7 @@ def check_cell(path, template):
 def main():
     parser = argparse.ArgumentParser(description="Check cell GDS files against the recorded slice template.")
     parser.add_argument("--template", required=True, help="recorded template (template/slice.tcl)")
+    parser.add_argument("--cells", required=True, help="folder of the cell netlists (CELL.spice), for the port lists")
     parser.add_argument("gds", nargs="+", help="cell GDS files")
     arguments = parser.parse_args()
 
@@ -540,7 +596,7 @@ def main():
     failed = []
     for path in arguments.gds:
         try:
-            passed = check_cell(path, template)
+            passed = check_cell(path, template, arguments.cells)
         except CellError as error:
             print(f"template_check: FAIL {error}", flush=True)
             passed = False

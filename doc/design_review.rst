@@ -2,7 +2,8 @@ Design review
 =============
 
 Findings R1 to R13 were raised against the plan before the first cell was drawn, S1 in a second
-reading of the plan, and V1 to V11 in a review of the first synthesiser against the plan. The table
+reading of the plan, V1 to V11 in a review of the first synthesiser against the plan, and W1 to W10
+in a review of the central cells' changes (stated loads, column layouts, pin shapes and views). The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
@@ -178,3 +179,64 @@ test or run that covers it. A finding whose part is not built yet names the part
      - check fails
      - None yet; ``gusset tile`` must size each dynamic net's spacing from its routed length and load.
      - ``miss:tile:block-clock-distance``; ``checks/coupling`` (not built).
+   * - W1
+     - OpenROAD's pin access finds no access point on 16 of 18 signal pins of abstracts written
+       with ``lef write -pinonly``, and on 5 of 18 with the whole-net pins of plain ``lef write``.
+     - blocks the routed block
+     - The abstracts go back to plain ``lef write``. Keeping an access point free is left to the
+       pin access work.
+     - ``miss:pins:access``; ``checks/pin_access`` (not built).
+   * - W2
+     - With ``-pinonly`` the Metal2 clock track of a clocked cell was an obstruction, so the slice's
+       strap could never join CLK.
+     - blocks the routed block
+     - Plain ``lef write`` puts the whole CLK net, the track included, in the pin.
+     - ``lef/gs_dfftspc_r_x1.lef`` and the latches' LEF; signoff lef and rebuilt.
+   * - W3
+     - A break offsets a row by Cnt_a + 2 Cnt_c + Act_b, two column steps only with the stock
+       Act_b. Where one row breaks and the other does not, a gate column gets two x values, and
+       Act_b 0.22 gives Gat.d.
+     - cell fails with changed rules
+     - None yet.
+     - ``tests/synth.test`` synth-4.0.205 and synth-4.0.22; ``miss:synth:row-breaks``.
+   * - W4
+     - The template checker passed a port label whose pin shape was gone as an inner node, and did
+       not look at the Metal2 pin shapes of VSUB and VNW.
+     - check fails silently
+     - The checker reads each cell's ports from its netlist (``--cells cells``) and wants every port
+       labelled on a pin shape of its layer, with guard pins on their tracks.
+     - ``tests/template_check.test`` template_check-5.13 to 5.17.
+   * - W5
+     - ``*@ load Q 1.0`` read as 1 F and reported dV 0.0000 within f_dist. A second load line
+       replaced the first.
+     - false figures
+     - A load needs an f or p suffix, lies above 0 and at most 100 fF, and is stated once.
+     - ``tests/netlist.test`` netlist-3.6 to 3.11.
+   * - W6
+     - The holding capacitance counts each driven gate at Cox W L, about half again the off-state
+       gate capacitance, so every reported dV reads about a quarter low.
+     - false figures
+     - None yet.
+     - ``tests/clock.test`` clock-6.1; ``miss:clock:off-gate``.
+   * - W7
+     - A cell that never routes could spend about 4.4 minutes over eight placements, and aligned
+       layouts a grid step apart were tried as different layouts.
+     - CI over time
+     - One budget of 96 route orders a cell over all placements and passes, printed in the report,
+       and aligned layouts within a quarter site of a kept one are dropped.
+     - ``tests/magic.tcl`` magic-1.10; ``tests/synth.test`` synth-3.4.
+   * - W8
+     - No aligned layout was built in CI, because all five cells route at the plain layout.
+     - untested path
+     - A test draws the multiplexer at its first aligned layout.
+     - ``tests/magic.tcl`` magic-3.9 (kit DRC).
+   * - W9
+     - A cell name built twice in one Magic session kept the first layout's devices.
+     - silent corruption
+     - synth deletes the in-memory cell of that name before drawing.
+     - ``tests/magic.tcl`` magic-1.11.
+   * - W10
+     - The template's pad width and the drawn pin pad came from different formulas.
+     - cell fails with changed rules
+     - synth draws the pin pad from the template's pad width and height.
+     - ``checks/template_check.py`` pin shape and pad checks on every cell.

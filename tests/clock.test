@@ -168,6 +168,55 @@ test clock-5.2 {a square inside another adds nothing} {
     ::gusset::route::union_area {{0 0 1 1} {0.25 0.25 0.75 0.75}}
 } 1.0
 
+# holding capacitance against the device model
+
+proc listed {key} {
+    set channel [open [file join $::root signoff pending]]
+    set text [read $channel]
+    close $channel
+    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
+}
+
+# gate capacitance of an off 0.7 um NMOS in ngspice at tt, from the charge
+# of a 10 mV step on its gate with drain, source and bulk at 0 V
+proc off_gate_ff {} {
+    set folder [file join $::root build test clock_gate]
+    file delete -force $folder
+    file mkdir $folder
+    set models [file join $::kit libs.tech ngspice models cornerMOSlv.lib]
+    set osdi [file join $::kit libs.tech ngspice osdi psp103.osdi]
+    set deck [join [list \
+        "* off NMOS gate capacitance" \
+        ".lib $models mos_tt" \
+        "vg g 0 pwl(0 0 1n 0 1.01n 0.01)" \
+        "xn 0 g 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1" \
+        ".tran 1p 3n 0 1p" \
+        ".meas tran charge integ i(vg) from=0.9n to=3n" \
+        ".control" "pre_osdi $osdi" "set num_threads=1" "run" ".endc" ".end"] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set output [exec ngspice -b [file join $folder deck.sp] 2>@1]
+    if {![regexp -line {^charge\s*=\s*([-+0-9.eE]+)} $output -> charge] || ![string is double -strict $charge]} {
+        error "no gate charge in the ngspice output: $output"
+    }
+    return [expr {-$charge / 0.01 * 1e15}]
+}
+
+test clock-6.1 {the gate term of the holding capacitance is within 10 % of ngspice for an off 0.7 um NMOS} {
+    set oxide [dict get [::gusset::device_capacitance $kit] oxide]
+    set term [expr {$oxide * 0.7 * 0.13}]
+    set simulated [off_gate_ff]
+    set error [expr {abs($term - $simulated) / $simulated}]
+    set text [format "term %.3f fF, ngspice %.3f fF" $term $simulated]
+    if {[listed miss:clock:off-gate]} {
+        puts "listed miss miss:clock:off-gate: $text"
+        expr {$error > 0.10 ? "still listed" : "mended: drop miss:clock:off-gate from signoff/pending"}
+    } else {
+        expr {$error <= 0.10 ? "" : $text}
+    }
+} [expr {[listed miss:clock:off-gate] ? "still listed" : ""}]
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -136,6 +136,24 @@ if {[::tcltest::testConstraint loaded]} {
     contains $message "no view asked for"
 } ok
 
+::tcltest::test magic-1.10 {a spent route order budget aborts naming it, and no GDS is written} loaded {
+    set saved $::gusset::synth_order_budget
+    set ::gusset::synth_order_budget 0
+    set message [synth_error gs_budget tests/cases/synth/gs_budget.spice -template template/slice.tcl -out $out]
+    set ::gusset::synth_order_budget $saved
+    list [contains $message "budget of 0 route orders is spent"] [file exists $out/gds/gs_budget.gds]
+} {ok 0}
+
+::tcltest::test magic-1.11 {a cell name built twice in one session holds only the second netlist} loaded {
+    gusset synth gs_twice tests/cases/synth/gs_twice_xor.spice -template template/slice.tcl -out $out
+    gusset synth gs_twice tests/cases/synth/gs_twice_inv.spice -template template/slice.tcl -out $out
+    gusset views gs_twice -lef -out $out
+    set channel [open $out/mag/gs_twice.mag]
+    set uses [regexp -all -line {^use } [read $channel]]
+    close $channel
+    list $uses [lef_size $out/lef/gs_twice.lef]
+} {2 {1.440 5.040}}
+
 # netlists that do not fit
 
 ::tcltest::test magic-2.1 {an NMOS wider than the template's NMOS band aborts naming the width} loaded {
@@ -196,6 +214,13 @@ proc still_missing {key reason message} {
     gusset synth gs_cross2 tests/cases/synth/gs_cross2.spice -template template/slice.tcl -out $out
     kit_drc $out/gds/gs_cross2.gds gs_cross2
 } 0
+
+::tcltest::test magic-3.9 {the multiplexer at its first aligned column layout builds clean in the kit's DRC} loaded {
+    set ::gusset::synth_first_layout 1
+    set message [synth_error gs_mux_aligned tests/cases/synth/gs_mux_aligned.spice -template template/slice.tcl -out $out]
+    set ::gusset::synth_first_layout 0
+    list $message [kit_drc $out/gds/gs_mux_aligned.gds gs_mux_aligned]
+} {{no error} 0}
 
 ::tcltest::test magic-3.2 {two gate contacts without room between the rows abort naming the room} loaded {
     contains [synth_error gs_ov1 tests/cases/synth/gs_ov1.spice -template template/slice.tcl -out $out] \

@@ -184,13 +184,41 @@ test netlist-3.3 {a load on a port that is not dynamic aborts naming file, line 
 
 test netlist-3.4 {a garbled load value aborts naming file, line and value} {
     set path $cases/load_garbled.spice
-    names [read_error $path] $path [lineof $path "load Q"] 1.5ff
+    names [read_error $path] $path [lineof $path "load Q"] 1..5f
 } ok
 
 test netlist-3.5 {a load of zero aborts naming file, line and value} {
     set path $cases/load_zero.spice
     names [read_error $path] $path [lineof $path "load Q"] 0f
 } ok
+
+test netlist-3.6 {a load without a unit aborts naming file, line and value} {
+    set path $cases/load_unitless.spice
+    names [read_error $path] $path [lineof $path "load Q"] 1.0
+} ok
+
+test netlist-3.7 {a load in microfarads aborts naming file, line and value} {
+    set path $cases/load_microfarad.spice
+    names [read_error $path] $path [lineof $path "load Q"] 10u
+} ok
+
+test netlist-3.8 {a load of 100 fF is the largest that is read} {
+    dict get [::gusset::netlist_read $cases/load_limit.spice] notes loads
+} {Q 100.0}
+
+test netlist-3.9 {a load one fF past the limit aborts naming file, line and value} {
+    set path $cases/load_huge.spice
+    names [read_error $path] $path [lineof $path "load Q"] 101f
+} ok
+
+test netlist-3.10 {a second load on one port aborts naming its line} {
+    set path $cases/load_twice.spice
+    names [read_error $path] $path [lineof $path "load Q 2f"] Q
+} ok
+
+test netlist-3.11 {a load written with a farad suffix is read} {
+    dict get [::gusset::netlist_read $cases/load_farad.spice] notes loads
+} {Q 1.5}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

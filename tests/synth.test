@@ -129,6 +129,95 @@ test synth-3.3 {aligned layouts only ever add space at breaks} {
     set shrunk
 } 0
 
+test synth-3.4 {no two aligned layouts lie within a quarter site of each other} {
+    set close {}
+    set aligned [lrange $layouts 1 end]
+    foreach first $aligned {
+        foreach second $aligned {
+            if {$first eq $second} continue
+            set apart [expr {abs([lindex $first 0] - [lindex $second 0]) >= $site / 4.0 - 1e-9}]
+            foreach type {n p} {
+                foreach a [dict get [lindex $first 1] $type] b [dict get [lindex $second 1] $type] {
+                    if {abs($a - $b) >= $site / 4.0 - 1e-9} {set apart 1}
+                }
+            }
+            if {!$apart} {lappend close [list [lindex $first 0] [lindex $second 0]]}
+        }
+    }
+    set close
+} {}
+
+# rows that break at different columns, under a changed Act_b
+
+proc listed {key} {
+    set channel [open signoff/pending]
+    set text [read $channel]
+    close $channel
+    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
+}
+
+# a copy of the kit's rule sources with Act_b set to VALUE
+proc act_kit {value} {
+    set stock [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set kit [file join build test synth_rules act_$value]
+    file delete -force $kit
+    foreach path {
+        libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+        libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json
+        libs.tech/magic/ihp-sg13g2-extract.tech
+    } {
+        file mkdir [file dirname [file join $kit $path]]
+        file copy [file join $stock $path] [file join $kit $path]
+    }
+    set path [file join $kit libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regsub {("Act_b"\s*:\s*)0\.21\M} $text "\\1$value" text] != 1} {
+        error "test setup: Act_b 0.21 not found once in $path"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $kit
+}
+
+# x of each gate column in each row
+proc gate_columns {rows offsets} {
+    set found [dict create]
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] offset [dict get $offsets $type] {
+            if {[lindex $slot 0] eq "gate"} {dict lappend found [lindex $slot 1] [format %.3f $offset]}
+        }
+    }
+    return $found
+}
+
+set skew_device [dict create g B w 0.5]
+set skew_rows [dict create \
+    n [list [list contact 0 Y 0.5] [list gate 1 $skew_device] [list contact 2 VSS 0.5] \
+        [list contact 4 VSS 0.5] [list gate 5 $skew_device] [list contact 6 Y 0.5]] \
+    p [list [list contact 0 Y 0.5] [list gate 1 $skew_device] [list contact 2 VDD 0.5] \
+        [list gate 3 $skew_device] [list contact 4 N1 0.5] [list gate 5 $skew_device] [list contact 6 Y 0.5]]]
+
+foreach value {0.205 0.22} {
+    test synth-4.$value "with Act_b $value, a gate column has one x in both rows when only one row breaks" {
+        gusset rules load [act_kit $value]
+        lassign [::gusset::column_offsets $skew_rows $step] offsets
+        gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
+        set apart {}
+        dict for {column places} [gate_columns $skew_rows $offsets] {
+            if {[llength [lsort -unique $places]] > 1} {lappend apart "column $column at [join $places { and }]"}
+        }
+        if {[listed miss:synth:row-breaks]} {
+            puts "listed miss miss:synth:row-breaks: Act_b $value: [join $apart {, }]"
+            expr {[llength $apart] ? "still listed" : "mended: drop miss:synth:row-breaks from signoff/pending"}
+        } else {
+            join $apart {, }
+        }
+    } [expr {[listed miss:synth:row-breaks] ? "still listed" : ""}]
+}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -38,7 +38,9 @@ proc run {args} {
 }
 
 proc check {template args} {
-    return [run $::script --template $template {*}$args]
+    set cells $::fixtures
+    if {[string match build/gds/* [lindex $args 0]]} {set cells cells}
+    return [run $::script --template $template --cells $cells {*}$args]
 }
 
 proc slurp {path} {
@@ -256,7 +258,28 @@ test template_check-5.6 {a pad 0.005 um short on top fails} {
 } ok
 
 test template_check-5.7 {a pin label with no Metal1 under it fails} {
-    finding pin_bare "Metal1 pin C has no Metal1 under its label at (0.480, 2.940) um, template a 0.290 x 0.210 um pad"
+    finding pin_bare "Metal1 pin A has no Metal1 under its label at (0.480, 2.940) um, template a 0.290 x 0.210 um pad"
+} ok
+
+test template_check-5.13 {a label on a pin shape that is no port fails} {
+    finding label_not_port "Metal1 label C lies on a pin shape but C is no port of the cell"
+} ok
+
+test template_check-5.14 {a port label without its pin shape fails, never passes as an inner node} {
+    finding port_no_pin_shape "port A has no Metal1 label on a pin shape (8/2)"
+} ok
+
+test template_check-5.15 {a VSUB label without its Metal2 pin shape fails} {
+    finding vsub_no_pin_shape "port VSUB has no Metal2 label on a pin shape (10/2)"
+} ok
+
+test template_check-5.16 {a VNW pin shape 0.005 um short of the width fails} {
+    finding vnw_pin_short "Metal2 pin VNW pin shape right edge at 4.315 um, template 4.320 um"
+} ok
+
+test template_check-5.17 {a cell whose netlist is missing fails naming it} {
+    expect [run $::script --template template/slice.tcl --cells build/nonesuch $fixtures/xor_ok.gds] 1 \
+        "build/nonesuch/xor_ok.spice: netlist missing"
 } ok
 
 test template_check-5.9 {a pin shape 0.005 um right of its label fails} {
@@ -272,11 +295,11 @@ test template_check-5.11 {a pin shape without a label fails} {
 } ok
 
 test template_check-5.12 {a cell without pin shapes fails at its rails} {
-    finding no_pin_shapes "Metal1 VDD label has no pin shape (8/2) under it, template a pin on the rail"
+    finding no_pin_shapes "port VDD has no Metal1 label on a pin shape (8/2)"
 } ok
 
 test template_check-5.8 {a cell without a VDD label fails} {
-    finding no_vdd_label "Metal1 text (8/25) has no VDD label, template VDD and VSS labels on the rails"
+    finding no_vdd_label "port VDD has no Metal1 label on a pin shape (8/2)"
 } ok
 
 # NWell

@@ -1,6 +1,8 @@
 # transistor netlist reader
 
 namespace eval ::gusset {
+    # largest least load that a dynamic output may state, in fF
+    variable load_limit 100.0
     variable stage_kinds {static-inverting static-noninverting static-nonmonotonic
         n-latch p-latch n-dynamic p-dynamic}
 }
@@ -88,12 +90,20 @@ proc ::gusset::netlist_read {path} {
                 }
                 load {
                     if {[llength $words] != 4} {error "$where: expected \"*@ load PORT CAPACITANCE\""}
-                    set farads [spice_value [lindex $words 3] $where]
-                    if {$farads <= 0} {
-                        error "$where: load \"[lindex $words 3]\" must be above zero"
+                    lassign $words - - port text
+                    # A bare SPICE number is farads, so a forgotten suffix would state a load of 1 F.
+                    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fp])f?$} $text -> number scale]} {
+                        error "$where: load \"$text\" is not a capacitance in f or p (1.0f, 0.5pF)"
                     }
-                    dict set notes loads [lindex $words 2] [expr {round($farads * 1e21) / 1e6}]
-                    dict set where_of load,[lindex $words 2] $where
+                    set femtofarads [expr {$number * ([string tolower $scale] eq "p" ? 1000.0 : 1.0)}]
+                    if {$femtofarads <= 0 || $femtofarads > $::gusset::load_limit} {
+                        error "$where: load \"$text\" must lie above 0 and at most $::gusset::load_limit fF"
+                    }
+                    if {[dict exists $notes loads $port]} {
+                        error "$where: a second load on \"$port\" (the first is at [dict get $where_of load,$port])"
+                    }
+                    dict set notes loads $port [expr {round($femtofarads * 1e6) / 1e6}]
+                    dict set where_of load,$port $where
                 }
                 default {error "$where: unknown annotation \"$key\""}
             }

@@ -4,6 +4,11 @@ namespace eval ::gusset {
     variable kit ""
     variable synth_extra_sites 1
     variable synth_shifts 3
+    # route orders for one cell over all its placements and passes
+    variable synth_order_budget 96
+    # first column layout tried; tests set it to draw an aligned layout
+    variable synth_first_layout 0
+    variable orders_used 0
 }
 
 proc ::gusset::um {value} {
@@ -92,27 +97,33 @@ proc ::gusset::synth_plan {netlist template} {
     # Try the best column layouts at their least width, then each one site
     # wider, and keep the first one that routes.
     set layouts [column_layouts $netlist $template $rows $offsets $last_offset $margin $site]
+    set layouts [lrange $layouts $::gusset::synth_first_layout end]
     set failures {}
     set tried 0
+    set ::gusset::orders_used 0
     for {set extra 0} {$extra <= $::gusset::synth_extra_sites} {incr extra} {
         foreach layout $layouts {
             lassign $layout phase shifted used
             set width_sites [expr {int(ceil((2 * $margin + $used) / $site - 1e-6)) + $extra}]
             set width [expr {$width_sites * $site}]
-            set plain [expr {$layout eq [lindex $layouts 0]}]
+            set plain [expr {[lindex $layout 0] == 0.0 && [lindex $layout 1] eq $offsets}]
             set x_left [layout_left $phase $plain $used $width $margin $site]
             if {$x_left eq ""} continue
             incr tried
             set plan [synth_geometry $netlist $template $rows $shifted $stages $width $x_left]
             if {![catch {synth_route $netlist $template $plan} result]} {
-                dict set result attempts [list $tried $extra]
+                dict set result attempts [list $tried $extra $::gusset::orders_used]
                 return $result
             }
             puts "gusset synth: placement $tried ([fmt $width] um wide) does not route: $result"
             lappend failures $result
+            if {$::gusset::orders_used >= $::gusset::synth_order_budget} break
         }
     }
-    error "[lindex $failures end] (placements tried: $tried, up to $::gusset::synth_extra_sites sites wider)"
+    if {![llength $failures]} {
+        error "gusset synth: no column layout fits [expr {$sites + $::gusset::synth_extra_sites}] sites"
+    }
+    error "[lindex $failures end] (placements tried: $tried, up to $::gusset::synth_extra_sites sites wider, route orders used: $::gusset::orders_used of $::gusset::synth_order_budget)"
 }
 
 # Offset of every slot from the first column: a column step inside a
@@ -249,16 +260,18 @@ proc ::gusset::column_layouts {netlist template rows offsets last_offset margin 
     set seen {}
     foreach entry [lsort -real -index 2 [lsort -integer -index 1 [lsort -integer -index 0 $scored]]] {
         lassign $entry missing sites distance phase added
-        set key [list $missing $sites [lmap value $added {expr {int(round($value / $grid))}}]]
+        # layouts within a quarter site of one already kept route alike
         set near 0
         foreach other $seen {
-            lassign $other other_key other_phase
-            if {[lrange $other_key 1 end] eq [lrange $key 1 end] && abs($other_phase - $phase) < $site / 4.0 - 1e-9} {
-                set near 1
+            lassign $other other_phase other_added
+            set close [expr {abs($other_phase - $phase) < $site / 4.0 - 1e-9}]
+            foreach a $added b $other_added {
+                if {abs($a - $b) >= $site / 4.0 - 1e-9} {set close 0}
             }
+            if {$close} {set near 1}
         }
         if {$near} continue
-        lappend seen [list $key $phase]
+        lappend seen [list $phase $added]
         set shifted [dict create]
         set used 0.0
         foreach type {n p} {
@@ -597,8 +610,8 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
 
     # pins on free track crossings near their terminals
     set pins [dict create]
-    set pin_half_x [expr {$pad1_x / 2.0}]
-    set pin_half_y [expr {$pad1_y / 2.0}]
+    set pin_half_x [expr {[dict get $template pad_width] / 2.0}]
+    set pin_half_y [expr {[dict get $template pad_height] / 2.0}]
     set used_x {}
     foreach port [dict get $netlist ports] {
         if {$port in {VDD VSS VNW VSUB}} continue
@@ -662,6 +675,9 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     for {set attempt 1} {$attempt <= 24} {incr attempt} {
         if {$attempt > 1} {
             route::restore $base
+        }
+        if {[incr ::gusset::orders_used] > $::gusset::synth_order_budget} {
+            error "gusset synth: the cell's budget of $::gusset::synth_order_budget route orders is spent ([expr {$attempt - 1}] in this placement)"
         }
         set failed ""
         foreach net $order {
@@ -734,8 +750,13 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     file mkdir [file join $out mag] [file join $out gds]
     set mag_dir [file normalize [file join $out mag]]
 
-    # fresh cell
+    # Start from an empty cell. Magic keeps a cell of the same name from an
+    # earlier build of this session in memory, so that copy is deleted first.
     foreach old [glob -nocomplain [file join $mag_dir $cell.mag]] {file delete $old}
+    if {$cell in [cellname list allcells]} {
+        load gusset_empty -silent
+        cellname delete $cell
+    }
     load $cell -silent
     box 0 0 0 0
     snap internal
@@ -897,9 +918,9 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
     lappend lines "# generated by: gusset synth $cell [dict get $netlist path]"
     lappend lines [format "cell %s: %.2f x %.2f um, %.2f um2, %d devices, %d sites" $cell $width $height \
         [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
-    lassign [dict get $plan attempts] tried extra
+    lassign [dict get $plan attempts] tried extra orders
     set limit [expr {($::gusset::synth_shifts + 1) * ($::gusset::synth_extra_sites + 1)}]
-    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width"
+    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width, $orders of $::gusset::synth_order_budget route orders"
     set f_dist [dict get $template f_dist]
     dict for {node load} [dict get $netlist notes loads] {
         lappend lines [format "output %s: C_n counts its least external load of %.2f fF" $node $load]

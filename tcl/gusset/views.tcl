@@ -59,7 +59,7 @@ proc ::gusset::views_lef {cell out} {
         error "gusset views: $mag did not load as $cell"
     }
     select top cell
-    lef write $partial -pinonly
+    lef write $partial
 
     # Magic writes no title, so the first line names the command
     set channel [open $partial]

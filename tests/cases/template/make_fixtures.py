@@ -2,6 +2,7 @@
 # template check fixtures
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -9,6 +10,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "checks"))
 from template_check import LAYERS  # noqa: E402
 
+
+CELLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "cells")
 
 SOURCES = {
     "xor": "gs_xor2_x1.gds",
@@ -56,7 +59,11 @@ FIXTURES = [
     ("pin_y_down", "xor", [("move", "A", 0, -0.005)]),
     ("pad_right", "xor", [("cut", "Metal1", (3.98, 3.235, 3.99, 3.465))]),
     ("pad_top", "xor", [("cut", "Metal1", (3.82, 3.46, 3.99, 3.465))]),
-    ("pin_bare", "xor", [("label", "C", 0.48, 2.94)]),
+    ("pin_bare", "xor", [("move", "A", -2.4, 0.84)]),
+    ("label_not_port", "xor", [("label", "C", 0.48, 2.94)]),
+    ("port_no_pin_shape", "xor", [("drop_pin", "A")]),
+    ("vsub_no_pin_shape", "xor", [("drop_pin", "VSUB")]),
+    ("vnw_pin_short", "xor", [("trim_pin", "VNW", 0.005)]),
     ("pin_shape_right", "xor", [("shift_pin", "A", 0.005, 0)]),
     ("pin_shape_down", "xor", [("shift_pin", "A", 0, -0.005)]),
     ("pin_unlabelled", "xor", [("unlabel", "A")]),
@@ -146,19 +153,27 @@ def apply(layout, cell, change):
         replace(layout, cell, "prBoundary", db.Region(box(layout, change[1])))
     elif kind == "drop":
         cell.shapes(layer_index(layout, change[1])).clear()
-    elif kind in ("move", "unlabel", "shift_pin"):
-        shapes = cell.shapes(layer_index(layout, "Metal1 text"))
+    elif kind in ("move", "unlabel", "shift_pin", "drop_pin", "trim_pin"):
+        metal = "Metal2" if change[1] in ("VSUB", "VNW") else "Metal1"
+        shapes = cell.shapes(layer_index(layout, f"{metal} text"))
         found = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == change[1]]
         if len(found) != 1:
-            raise SystemExit(f"make_fixtures: {len(found)} Metal1 labels named {change[1]}, expected one")
+            raise SystemExit(f"make_fixtures: {len(found)} {metal} labels named {change[1]}, expected one")
         text = found[0].dtext
-        pins = cell.shapes(layer_index(layout, "Metal1 pin"))
+        pins = cell.shapes(layer_index(layout, f"{metal} pin"))
         holders = [shape for shape in pins.each() if not shape.is_text() and shape.dbbox().contains(text.position())]
         if kind == "unlabel":
             shapes.erase(found[0])
             return
         if len(holders) != 1:
             raise SystemExit(f"make_fixtures: label {change[1]} lies on {len(holders)} pin shapes, expected one")
+        if kind == "drop_pin":
+            pins.erase(holders[0])
+            return
+        if kind == "trim_pin":
+            pin = holders[0].dbbox()
+            holders[0].dbox = db.DBox(pin.left, pin.bottom, pin.right - change[2], pin.top)
+            return
         vector = db.DVector(change[2], change[3])
         holders[0].dbox = holders[0].dbbox().moved(vector)
         if kind == "move":
@@ -188,10 +203,11 @@ def check_anchors(key, path):
             raise SystemExit(f"make_fixtures: {path} has label {label} at {labels.get(label)}, the fixtures expect {place}")
 
 
-def write_cell(folder, name, source, changes):
+def write_cell(folder, name, source, netlist, changes):
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()
+    source_name = top.name
 
     # flatten, keeping only the cell's own labels, not the devices' terminal labels
     own = {}
@@ -211,6 +227,15 @@ def write_cell(folder, name, source, changes):
     path = os.path.join(folder, f"{name}.gds")
     layout.write(path)
     print(f"make_fixtures: wrote {path}")
+
+    # the port list comes from a copy of the source cell's netlist
+    with open(netlist) as handle:
+        text = handle.read()
+    renamed, count = re.subn(rf"^\.subckt\s+{re.escape(source_name)}\b", f".subckt {name}", text, flags=re.M)
+    if count != 1:
+        raise SystemExit(f"make_fixtures: {netlist} has no .subckt {source_name}")
+    with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
+        handle.write(renamed)
 
 
 def write_odd_files(folder):
@@ -244,7 +269,8 @@ def main():
     os.makedirs(folder, exist_ok=True)
 
     for name, source, changes in FIXTURES:
-        write_cell(folder, name, sources[source], changes)
+        netlist = os.path.join(CELLS, f"{os.path.splitext(SOURCES[source])[0]}.spice")
+        write_cell(folder, name, sources[source], netlist, changes)
     write_odd_files(folder)
 
 

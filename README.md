@@ -41,7 +41,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.
 | `gusset rule NAME` | returns one rule value, by the deck's name (`M1_b`, `Act_b`) |
 | `gusset template slice -pitch P -site S -guard m2track` | computes the slice bands from the rules and writes `template/slice.tcl` |
 | `gusset synth CELL NETLIST` | places and routes the cell and writes `build/mag`, `build/gds` and `build/reports/CELL.txt` |
-| `gusset views CELL -lef` | writes `build/lef/CELL.lef` from the saved cell with Magic's `lef write -pinonly` |
+| `gusset views CELL -lef` | writes `build/lef/CELL.lef` from the saved cell with Magic's `lef write` |
 | `gusset views -site` | writes the site `build/lef/gs_site.lef` from the template |
 
 The cell report gives the area and, for each dynamic node, the clock distance `d_clk` and the
@@ -51,7 +51,9 @@ drives no gate inside the cell must state its least external load in the netlist
 
 Every port label covers its pin pad, rail or guard track, so the GDS carries pin shapes (Metal1
 8/2, Metal2 10/2). Inner dynamic nodes are labelled too, without a pin shape, so that you can probe
-them. The LEF pin is exactly the labelled pad, and all other metal is an obstruction.
+them. A LEF pin holds the whole net of its port (Magic's `lef write`), so the CLK pin of a clocked
+cell carries the Metal2 clock track that the slice's strap joins, and all other metal is an
+obstruction.
 
 ## Cells
 
