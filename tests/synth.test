@@ -97,7 +97,7 @@ test synth-2.7 {an aligned layout that fits exactly on the right is kept} {
 lassign [columns_of cells/gs_mux2_x1.spice] mux mux_rows mux_offsets mux_span
 set margin [expr {[::gusset::rule Cnt_a] / 2.0 + [::gusset::rule Cnt_c] + [::gusset::rule NW_c]}]
 set layouts [::gusset::column_layouts $mux $template $mux_rows $mux_offsets $mux_span $margin $site]
-set pad_x [expr {[::gusset::rule V1_a] + 2 * [::gusset::rule V1_c1]}]
+set pad_x [dict get $template pad_width]
 set reach [expr {2 * $step - [::gusset::rule Cnt_a] / 2.0 - [::gusset::rule M1_c1] - [::gusset::rule M1_b] - $pad_x / 2.0}]
 
 test synth-3.1 {the first layout is the plain one} {

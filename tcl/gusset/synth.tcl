@@ -103,10 +103,9 @@ proc ::gusset::synth_plan {netlist template} {
     set ::gusset::orders_used 0
     for {set extra 0} {$extra <= $::gusset::synth_extra_sites} {incr extra} {
         foreach layout $layouts {
-            lassign $layout phase shifted used
+            lassign $layout phase shifted used plain
             set width_sites [expr {int(ceil((2 * $margin + $used) / $site - 1e-6)) + $extra}]
             set width [expr {$width_sites * $site}]
-            set plain [expr {[lindex $layout 0] == 0.0 && [lindex $layout 1] eq $offsets}]
             set x_left [layout_left $phase $plain $used $width $margin $site]
             if {$x_left eq ""} continue
             incr tried
@@ -172,7 +171,7 @@ proc ::gusset::layout_left {phase plain used width margin site} {
     return $x_left
 }
 
-# Column layouts as {phase offsets span}: the plain one, centred in the
+# Column layouts as {phase offsets span plain}: the plain one, centred in the
 # cell, and then the best aligned ones. The phase is the
 # first column's x modulo the pin grid. Where both rows break between
 # stages, extra space may bring the next ports onto the grid. A port whose
@@ -180,7 +179,7 @@ proc ::gusset::layout_left {phase plain used width margin site} {
 # contact or gate pad; ports out of reach count first, then the width.
 proc ::gusset::column_layouts {netlist template rows offsets last_offset margin site} {
     set grid [rule grid]
-    set pad_x [expr {[rule V1_a] + 2 * [rule V1_c1]}]
+    set pad_x [dict get $template pad_width]
     set reach [expr {2 * [dict get $template column] - [rule Cnt_a] / 2.0 - [rule M1_c1] - [rule M1_b] - $pad_x / 2.0}]
     set ports [lsearch -all -inline -not -regexp [dict get $netlist ports] {^(VDD|VSS|VNW|VSUB)$}]
 
@@ -256,7 +255,7 @@ proc ::gusset::column_layouts {netlist template rows offsets last_offset margin 
     }
 
     # the plain layout first, then distinct aligned ones, best first
-    set layouts [list [list 0.0 $offsets $last_offset]]
+    set layouts [list [list 0.0 $offsets $last_offset 1]]
     set seen {}
     foreach entry [lsort -real -index 2 [lsort -integer -index 1 [lsort -integer -index 0 $scored]]] {
         lassign $entry missing sites distance phase added
@@ -288,7 +287,7 @@ proc ::gusset::column_layouts {netlist template rows offsets last_offset margin 
             }
             dict set shifted $type $list
         }
-        lappend layouts [list $phase $shifted $used]
+        lappend layouts [list $phase $shifted $used 0]
         if {[llength $layouts] > $::gusset::synth_shifts} break
     }
     return $layouts
