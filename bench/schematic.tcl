@@ -369,6 +369,24 @@ proc logic_ok {voltage expected} {
 }
 
 # Write a PWL source from an initial level and {start value} changes, each with the input ramp
+# Sources that step NODES through STATES, one state every HOLD seconds,
+# each input level passed through CONVERT when one is given
+proc state_sources {nodes states hold {convert ""}} {
+    set text ""
+    foreach node $nodes index [lsearch -all $nodes *] {
+        set changes {}
+        foreach state $states k [lsearch -all $states *] {
+            set value [lindex $state $index]
+            if {$convert ne ""} {
+                set value [$convert $value]
+            }
+            lappend changes [list [expr {$k * $hold}] $value]
+        }
+        append text [ramp_source $node [lindex $changes 0 1] $changes]
+    }
+    return $text
+}
+
 proc ramp_source {node initial changes} {
     global vdd input_ramp
     set previous $initial
@@ -452,14 +470,7 @@ proc run_gate {} {
     set nodes [string tolower $inputs]
 
     # Build input waveforms
-    set sources {}
-    foreach node $nodes {
-        set index [lsearch $nodes $node]
-        set changes [lmap state $states k [lsearch -all $states *] {
-            list [expr {$k * $gate_hold}] [lindex $state $index]
-        }]
-        append sources [ramp_source $node [lindex $states 0 $index] $changes]
-    }
+    set sources [state_sources $nodes $states $gate_hold]
 
     # Place the cell and the kit's cell on the same inputs
     set kit_nodes [lmap port [dict get $gates $cell kit_ports] {
@@ -612,12 +623,7 @@ proc latch_transparent {} {
     # Build input waveforms and keep CLK at its transparent level
     set deck [deck_header "$cell transparent phase" 0]
     append deck "vdd vdd 0 $vdd\n"
-    foreach index {0 1} node {a b} {
-        set changes [lmap state $states k [lsearch -all $states *] {
-            list [expr {$k * $latch_hold}] [level [lindex $state $index]]
-        }]
-        append deck [ramp_source $node [level [lindex $states 0 $index]] $changes]
-    }
+    append deck [state_sources {a b} $states $latch_hold level]
     append deck "vclk clk 0 [expr {[level 1] * $vdd}]\n"
     append deck "xdut a b clk q vdd 0 vdd 0 $cell\n"
     append deck "cq q 0 $latch_load\n\n"

@@ -92,10 +92,10 @@ proc ::gusset::netlist_read {path} {
                     if {[llength $words] != 4} {error "$where: expected \"*@ load PORT CAPACITANCE\""}
                     lassign $words - - port text
                     # A bare SPICE number is farads, so a forgotten suffix would state a load of 1 F.
-                    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fp])f?$} $text -> number scale]} {
+                    if {![regexp -nocase {^(.*[0-9][fp])f?$} $text -> number]} {
                         error "$where: load \"$text\" is not a capacitance in f or p (1.0f, 0.5pF)"
                     }
-                    set femtofarads [expr {$number * ([string tolower $scale] eq "p" ? 1000.0 : 1.0)}]
+                    set femtofarads [expr {[spice_value $number $where] * 1e15}]
                     if {$femtofarads <= 0 || $femtofarads > $::gusset::load_limit} {
                         error "$where: load \"$text\" must lie above 0 and at most $::gusset::load_limit fF"
                     }
