@@ -15,7 +15,7 @@ if {[catch {
     foreach cell $cells {
         puts "gusset: synthesising $cell"
         gusset synth $cell [file join $source $cell.spice] -template $template -out $out
-        gusset views $cell -lef -out $out
+        gusset views $cell -lef -verilog -netlist [file join $source $cell.spice] -out $out
     }
     gusset views -site -template $template -out $out
 } message]} {

@@ -28,7 +28,7 @@ proc ::gusset::spice_um {text where} {
 # Parse one .subckt with its E-TSPC annotations.
 proc ::gusset::netlist_read {path} {
     if {![file readable $path]} {
-        error "gusset synth: netlist $path is missing"
+        error "gusset: netlist $path is missing"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -134,7 +134,7 @@ proc ::gusset::netlist_read {path} {
             }
         }
     }
-    if {$cell eq ""} {error "gusset synth: $path holds no .subckt"}
+    if {$cell eq ""} {error "gusset: $path holds no .subckt"}
     if {$inside} {error "$subckt_where: .subckt $cell has no .ends"}
     if {![llength $devices]} {error "$subckt_where: .subckt $cell has no devices"}
 
@@ -171,7 +171,8 @@ proc ::gusset::netlist_read {path} {
             error "[dict get $where_of stage,[lindex $stage 0]]: stage [lindex $stage 0] output \"[lindex $stage 2]\" is not a net"
         }
     }
-    return [dict create cell $cell ports $ports devices $devices nets $nets notes $notes path $path]
+    return [dict create cell $cell ports $ports devices $devices nets $nets notes $notes path $path \
+        where $where_of subckt_where $subckt_where]
 }
 
 proc ::gusset::netlist_device {words where ports} {

@@ -1,0 +1,9 @@
+* gs_t_ndyn test n-dynamic inverter
+.subckt gs_t_ndyn A CLK Y VDD VSS VNW VSUB
+*@ clock CLK
+*@ stage evaluate n-dynamic Y
+*@ dynamic Y
+MP1 Y CLK VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN1 Y A N1 VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN2 N1 CLK VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,12 @@
+// n-dynamic into n-dynamic through two inverters
+module ndyn_ndyn_2 (CLK, A, Q);
+  input CLK, A;
+  output Q;
+  wire y1, y1_n, y1_p, y2;
+
+  gs_t_ndyn dyn1 (.A(A), .CLK(CLK), .Y(y1));
+  gs_t_inv inv1 (.A(y1), .Y(y1_n));
+  gs_t_inv inv2 (.A(y1_n), .Y(y1_p));
+  gs_t_ndyn dyn2 (.A(y1_p), .CLK(CLK), .Y(y2));
+  gs_t_nlatch hold (.A(y2), .CLK(CLK), .Y(Q));
+endmodule
