@@ -4,6 +4,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench measures.tcl]
 
 # Define corners and cells
 set corners {
@@ -327,29 +328,8 @@ proc simulate {name deck} {
     if {$status} {
         abort "ngspice failed in $folder ($message), see ngspice.log and ngspice.err"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -nocase {aborted|timestep too small|singular matrix} $text problem]} {
-        abort "ngspice reported \"$problem\" in $log"
-    }
-    if {![string match "*Measurements for Transient Analysis*" $text]} {
-        abort "no measurements in $log"
-    }
-
-    # Parse the measures
-    set values {}
-    set reading 0
-    foreach line [split $text \n] {
-        if {[string match "*Measurements for Transient Analysis*" $line]} {
-            set reading 1
-            continue
-        }
-        if {$reading && [regexp {^\s*([a-z0-9_]+)\s+=\s+(\S+)} $line -> key value]} {
-            if {![dict exists $values $key] && [string is double -strict $value]} {
-                dict set values $key $value
-            }
-        }
+    if {[catch {ngspice_measures $log} values]} {
+        abort $values
     }
     return $values
 }
