@@ -9,7 +9,7 @@ TIMED := tclsh flow/timed.tcl
 # Magic echoes every box move
 QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
-.PHONY: all cells template lef test unit signoff clean
+.PHONY: all cells template lef verilog chain divider divider-tt divider-ss test unit signoff clean
 
 all: cells
 
@@ -19,11 +19,27 @@ cells:
 template:
 	@$(TIMED) $(QUIET) template env GUSSET_KIT=$(KIT) $(MAGIC) flow/template.tcl
 
-# copy the rebuilt abstracts over the committed ones
+# copy the rebuilt abstracts and models over the committed ones
 lef: cells
 	cp $(BUILD)/lef/gs_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 
+verilog: cells
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+
+# E-TSPC data-chain rules on the block
+chain:
+	@$(TIMED) chain env GUSSET_KIT=$(KIT) tclsh flow/chain.tcl blocks/prbs7_ser4.v
+
+# the block's divider at transistor level, both corners at once
+divider:
+	@$(MAKE) --no-print-directory -j2 divider-tt divider-ss
+
+divider-tt divider-ss:
+	@$(TIMED) $@ tclsh bench/divider.tcl $(@:divider-%=%)
+
 unit: cells
+	@$(MAKE) --no-print-directory chain
+	@$(MAKE) --no-print-directory divider
 	@$(TIMED) unit-tcl tclsh tests/all.tcl
 	@$(TIMED) $(QUIET) unit-magic env GUSSET_KIT=$(KIT) $(MAGIC) tests/magic.tcl
 	@$(TIMED) template-check $(PYTHON_EXE) checks/template_check.py --template template/slice.tcl --cells cells $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -2,8 +2,10 @@ Design review
 =============
 
 Findings R1 to R13 were raised against the plan before the first cell was drawn, S1 in a second
-reading of the plan, V1 to V11 in a review of the first synthesiser against the plan, and W1 to W10
-in a review of the central cells' changes (stated loads, column layouts, pin shapes and views). The table
+reading of the plan, V1 to V11 in a review of the first synthesiser against the plan, W1 to W10
+in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
+X1 to X6 in the work on the chain check, the cell models and the block netlist, and Y1 to Y9 in a
+review of that work. The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
@@ -29,8 +31,12 @@ test or run that covers it. A finding whose part is not built yet names the part
      - A slice that holds both word-clock and bit-clock registers shorts CLK to CLK/4 through its
        one Metal2 clock strap.
      - shorts
-     - One clock net for each slice, and every register on CLK with a one-in-four enable.
-     - ``gusset tile`` (not built): a slice plan with two clock nets must abort, and routed LVS.
+     - One clock net for each slice, and every register on CLK with a one-in-four enable. In the
+       netlist the chain check traces every clock pin back to one input port without inversion,
+       and a clock net into a data pin is an error.
+     - ``gusset chain check blocks/prbs7_ser4.v`` in ``make test`` (one clock, CLK);
+       ``tests/chain.test`` clock cases. ``gusset tile`` (not built): a slice plan with two clock
+       nets must abort, and routed LVS.
    * - R3
      - A register output that floats while CLK is low picks up the clock through a Metal3 wire
        routed over the clock strap.
@@ -45,7 +51,9 @@ test or run that covers it. A finding whose part is not built yet names the part
      - fault cannot bite
      - Chain rules as the thesis gives them, stages derived from the transistor netlists, and the
        parity fault planted inside the register.
-     - ``gusset chain check`` and its cases (not built).
+     - ``tests/chain.test`` with the cases in ``tests/cases/chain`` (``doc/chain.md`` maps each
+       rule onto its cases); the [[fault]] parity (``tests/faults/parity.patch``, ``make chain``
+       prints "parity").
    * - R5
      - Pins routed on the dense wiring grid never land on the 0.42 um Metal1 tracks and the 0.48 um
        x grid.
@@ -240,3 +248,104 @@ test or run that covers it. A finding whose part is not built yet names the part
      - cell fails with changed rules
      - synth draws the pin pad from the template's pad width and height.
      - ``checks/template_check.py`` pin shape and pad checks on every cell.
+   * - X1
+     - Table 1 read for every pair of blocks rejects the TSPC register itself, whose p-latch feeds
+       its n-dynamic stage, and so every register in the block.
+     - every block fails
+     - A latch into a dynamic block is not possible only within one chain (same type). The output
+       of a latch of the other type is the next chain's input, which has no restriction.
+     - ``tests/chain.test``; ``make chain`` on the block.
+   * - X2
+     - With the fo-data chain clause read as "one latch, last", the register's n-data chain with an
+       inverter before its n-latch still passes, so the parity fault cannot bite.
+     - fault cannot bite
+     - A single-latch chain passes only when it holds no dynamic block. A chain with a dynamic
+       block needs an even count between it and a latch.
+     - [[fault]] parity; ``tests/chain.test``.
+   * - X3
+     - A Johnson counter built of NOR p-latch and NAND n-latch pairs alone locks at all ones and
+       never enables, because each NMOS-like latch passes a rising output while it holds.
+     - block dead
+     - The count sits in two registers, and NOR p-latches and a NAND n-latch decode the enable.
+     - ``tests/block.test`` block-2.1 (the pair divider never enables) and block-1.1.
+   * - X4
+     - The register's Q glitches high at the rising edge when it captures a 0 after a 0, and an
+       NMOS-like p-latch that holds on it is pulled low, which cancelled every enable.
+     - block dead
+     - The enable passes through two p-latches, so the glitch only pulls the first one low while
+       the second holds.
+     - ``tests/block.test`` block-1.1 with the switch-level models. The glitch is an artefact of
+       zero delay (Y8), and the decode works either way (``bench/divider.tcl``).
+   * - X5
+     - The zero-delay cell models turned an unknown data input at the clock edge into an unknown
+       stored level, so ERR became unknown once the checker locked.
+     - false failure
+     - A stage that can hold keeps its level while an unknown input can only pull it the same
+       way. The lock bit, not the mismatch, selects in ERR's AND multiplexer.
+     - ``tests/block.test`` block-1.1; signoff logic on all five cells at tt and ss.
+   * - X6
+     - A lock count of three words lets stale bits in the deserialiser and history raise ERR after
+       a LOAD while running.
+     - false error
+     - The checker locks four words after LOAD.
+     - ``tests/block.test`` block-1.3 (the three-word copy fails).
+   * - Y1
+     - The divider's NAND n-latch, with two 0.30 um NMOS in series, drives the select pins of all
+       26 word-rate multiplexers, and enb never falls within 10 % of the rail at tt and 1 GHz.
+     - block dead
+     - enb drives one register, and each slice takes its own enable register from it.
+     - ``bench/divider.tcl`` at tt and ss in ``make test``; ``tests/divider.test`` divider-4.1 (the
+       direct enable fails at tt).
+   * - Y2
+     - A p-latch into an n-dynamic stage through one inverter passed, although the holding
+       p-latch can only fall and the inverted edge makes the dynamic stage evaluate.
+     - false pass
+     - A latch into a dynamic block of the other type needs an even count between them.
+     - ``tests/chain.test`` chain-1.11, 1.11.1 and 1.11.2.
+   * - Y3
+     - A block whose output feeds blocks of its own type and also another type ended no chain on
+       the second branch, so a dynamic block feeding a p-latch directly passed.
+     - false pass
+     - A chain also ends at every block that feeds another type or a port.
+     - ``tests/chain.test`` chain-2.11.1, and chain-1.18, 1.19 and 1.24.
+   * - Y4
+     - One INJ pulse corrupts three comparisons, so the testbench passed a checker with a single
+       working bit.
+     - false pass
+     - INJ in each of the four places of a word, and the four delays to ERR must be consecutive.
+     - ``tests/block.test`` block-1.1 and block-1.5 (a dropped checker bit fails).
+   * - Y5
+     - The enable relies on the n-latch pulling up while the clock is low, and a plain latch arc in
+       Liberty will not show that half-cycle path to the enable register.
+     - fmax estimate wrong
+     - None yet. The Liberty of gs_nlatch_nand2_x1 must carry the clock-low arc from A to Q, or
+       the timing run must constrain that path.
+     - Liberty and the proof bracket (not built).
+   * - Y6
+     - The thesis's NMOS-like n-dynamic and p-dynamic blocks are derived as a p-latch and an
+       n-latch.
+     - blocks later cells
+     - None yet.
+     - ``tests/stage.test`` stage-2.7; ``miss:chain:nmos-like-dynamic``.
+   * - Y7
+     - Every register sits on CLK with no buffer for each slice, TIE_HI and TIE_LO are ports that
+       the plan's table lacks, and an INJ that changes while the clock is low reaches the serial
+       register's p-latch directly.
+     - blocks tiling and proof
+     - INJ is registered. The clock buffers come with gs_clkbuf_x4, and the tie ports with gs_tie.
+       The reference block must take the same two ports until then.
+     - ``gusset tile`` and the reference block (not built).
+   * - Y8
+     - The zero-delay models show the register's QB dip as a full-swing glitch on Q, and a fault
+       message of "parity" alone would also match a Table 1 parity violation.
+     - misleading model
+     - Each model's header says that races complete in zero time. The parity fault must print
+       "rule configuration, parity".
+     - [[fault]] parity.
+   * - Y9
+     - The block netlist and testbench opened with long summaries, the models with a six-line
+       header, and the block document named a register that the netlist lacks.
+     - style
+     - Title lines only, and the document names the netlist's nets.
+     - Read in full.
+
