@@ -67,25 +67,25 @@ test divider-1.8 {a missing net fails} {
 } {{no samples of dvb}}
 
 test divider-2.1 {measures are read by name} {
-    ngspice_measures $cases/good.log 1
+    ngspice_measures $cases/good.out 1
 } {dva_1 1.190000e+00 dvb_1 1.000000e-03}
 
 test divider-2.2 {a measure that is no number fails where strict, and is left out otherwise} -body {
-    list [catch {ngspice_measures $cases/garbled.log 1} message] $message \
-        [ngspice_measures $cases/garbled.log]
-} -result {1 {tests/cases/divider/garbled.log: measure enb_1 reads "not"} {dva_1 1.190000e+00}}
+    list [catch {ngspice_measures $cases/garbled.out 1} message] $message \
+        [ngspice_measures $cases/garbled.out]
+} -result {1 {tests/cases/divider/garbled.out: measure enb_1 reads "not"} {dva_1 1.190000e+00}}
 
 test divider-2.3 {a log without measurements fails} -body {
-    ngspice_measures $cases/no_measures.log 1
-} -returnCodes error -result {tests/cases/divider/no_measures.log holds no measurements}
+    ngspice_measures $cases/no_measures.out 1
+} -returnCodes error -result {tests/cases/divider/no_measures.out holds no measurements}
 
 test divider-2.4 {an aborted run fails} -body {
-    ngspice_measures $cases/aborted.log 1
-} -returnCodes error -result {ngspice reported "Timestep too small" in tests/cases/divider/aborted.log}
+    ngspice_measures $cases/aborted.out 1
+} -returnCodes error -result {ngspice reported "Timestep too small" in tests/cases/divider/aborted.out}
 
 test divider-2.5 {a missing log fails} -body {
-    ngspice_measures $cases/absent.log 1
-} -returnCodes error -result {tests/cases/divider/absent.log is missing}
+    ngspice_measures $cases/absent.out 1
+} -returnCodes error -result {tests/cases/divider/absent.out is missing}
 
 test divider-3.1 {the rising edges fall at whole periods and the samples 5 % before them} {
     lmap time [sample_times 1e-9 3] {format %.3g $time}
