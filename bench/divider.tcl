@@ -62,6 +62,20 @@ proc part_of {module cells patterns} {
     return [list $part $loads $driven]
 }
 
+# Ports, inputs and outputs of every cell that the block uses.
+proc cell_pins {root module} {
+    set cells [dict create]
+    foreach instance [dict get $module instances] {
+        set cell [dict get $instance cell]
+        if {[dict exists $cells $cell]} continue
+        set netlist [::gusset::netlist_read [file join $root cells $cell.spice]]
+        set derived [::gusset::cell_stages $netlist]
+        dict set cells $cell [dict create ports [dict get $netlist ports] \
+            inputs [dict get $derived inputs] outputs [dict get $derived outputs]]
+    }
+    return $cells
+}
+
 # One X line: nets of the part keep their names, a load's other pins sit on
 # ground or on nets of their own.
 proc instance_line {instance cells keep} {
@@ -195,15 +209,7 @@ proc main {argv} {
     package require gusset
     gusset rules load $kit
     set module [::gusset::verilog_read $block]
-    set cells [dict create]
-    foreach instance [dict get $module instances] {
-        set cell [dict get $instance cell]
-        if {[dict exists $cells $cell]} continue
-        set netlist [::gusset::netlist_read [file join $root cells $cell.spice]]
-        set derived [::gusset::cell_stages $netlist]
-        dict set cells $cell [dict create ports [dict get $netlist ports] \
-            inputs [dict get $derived inputs] outputs [dict get $derived outputs]]
-    }
+    set cells [cell_pins $root $module]
     lassign [part_of $module $cells $part_patterns] part loads driven
     set enables {}
     foreach instance $loads {

@@ -96,13 +96,7 @@ test divider-3.2 {the part is the divider and every mux that its nets reach} {
     package require gusset
     gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
     set module [::gusset::verilog_read blocks/prbs7_ser4.v]
-    set cells [dict create]
-    foreach cell {gs_dfftspc_r_x1 gs_mux2_x1 gs_xor2_x1 gs_platch_nor2_x1 gs_nlatch_nand2_x1} {
-        set netlist [::gusset::netlist_read cells/$cell.spice]
-        set derived [::gusset::cell_stages $netlist]
-        dict set cells $cell [dict create ports [dict get $netlist ports] \
-            inputs [dict get $derived inputs] outputs [dict get $derived outputs]]
-    }
+    set cells [cell_pins $root $module]
     lassign [part_of $module $cells $part_patterns] part loads driven
     list [llength $part] [lsort -unique [lmap instance $loads {dict get $instance cell}]] \
         [lsort $driven]

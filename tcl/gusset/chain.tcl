@@ -203,6 +203,9 @@ proc ::gusset::chain_clock {block clock_pins} {
                 error "$path:$line: rule clock: the clock pin $port of $name is on $current, which $driver ([dict get $stage kind]) drives; a clock comes from an input port through buffers"
             }
             set arc [lindex $data 0 1]
+            if {$arc eq ""} {
+                error "$path:$line: rule clock: the clock pin $port of $name is on $current, which $driver drives whatever its input does"
+            }
             if {$arc eq "X"} {set parity X} elseif {$parity ne "X"} {set parity [expr {$parity ^ $arc}]}
             lappend trail $driver
             if {$driver ni $tree_stages} {lappend tree_stages $driver}
@@ -280,7 +283,6 @@ proc ::gusset::chain_adjacency {block} {
     set loads [dict get $block loads]
     set clock_nets [dict get $block clock_nets]
     set clock_stages [dict get $block clock_stages]
-    set path [dict get $block path]
 
     # static stages may not form a loop
     set colour [dict create]
@@ -365,7 +367,7 @@ proc ::gusset::chain_static_loop {block id colourVar trail} {
     dict set colour $id done
 }
 
-# Count words of a parity set for messages.
+# Describe a parity set for messages.
 proc ::gusset::chain_parity_text {parities} {
     if {"X" in $parities || [llength $parities] > 1} {
         return "a static-nonmonotonic block (or paths of both parities) between them"

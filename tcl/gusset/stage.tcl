@@ -273,7 +273,7 @@ proc ::gusset::cell_stages {netlist} {
     }
 
     # static kinds from the parities inside the cell
-    set stages [stage_static_kinds $stages $ports $clock]
+    set stages [stage_static_kinds $stages]
 
     set signal [lmap port $ports {expr {$port in $supplies ? [continue] : $port}}]
     set outputs [lmap port $signal {expr {$port in $outputs_seen ? $port : [continue]}}]
@@ -292,7 +292,7 @@ proc ::gusset::stage_describe {values} {
 # stage is nonmonotonic where paths of both parities from one atom (a cell
 # input, a clocked output or a nonmonotonic output) meet in it, and otherwise
 # takes the sense of its own gate inputs.
-proc ::gusset::stage_static_kinds {stages ports clock} {
+proc ::gusset::stage_static_kinds {stages} {
     set by_output [dict create]
     set index 0
     foreach stage $stages {
