@@ -9,7 +9,7 @@ TIMED := tclsh flow/timed.tcl
 # Magic echoes every box move
 QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
-.PHONY: all cells template lef verilog chain divider divider-tt divider-ss test unit signoff clean
+.PHONY: all cells template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
 
 all: cells
 
@@ -30,6 +30,17 @@ verilog: cells
 chain:
 	@$(TIMED) chain env GUSSET_KIT=$(KIT) tclsh flow/chain.tcl blocks/prbs7_ser4.v
 
+# OpenROAD's pin access on each built cell, one run folder a cell
+OPENROAD := openroad -exit -no_init -threads 1
+pin-access:
+	@$(TIMED) pin-access sh -c 'status=0; for cell in $(CELLS); do \
+		mkdir -p $(BUILD)/pin_access/$$cell; \
+		env GUSSET_KIT=$(KIT) GUSSET_CELL_LEF=$(BUILD)/lef/$$cell.lef GUSSET_SITE_LEF=$(BUILD)/lef/gs_site.lef \
+			GUSSET_OUT=$(BUILD)/pin_access/$$cell $(OPENROAD) checks/pin_access.tcl \
+			> $(BUILD)/pin_access/$$cell/report.txt 2>&1 || status=1; \
+		grep "^pin_access:" $(BUILD)/pin_access/$$cell/report.txt || { echo "pin_access: FAIL $$cell: no verdict"; status=1; }; \
+	done; exit $$status'
+
 # the block's divider at transistor level, both corners at once
 divider:
 	@$(MAKE) --no-print-directory -j2 divider-tt divider-ss
@@ -39,6 +50,7 @@ divider-tt divider-ss:
 
 unit: cells
 	@$(MAKE) --no-print-directory chain
+	@$(MAKE) --no-print-directory pin-access
 	@$(MAKE) --no-print-directory divider
 	@$(TIMED) unit-tcl tclsh tests/all.tcl
 	@$(TIMED) $(QUIET) unit-magic env GUSSET_KIT=$(KIT) $(MAGIC) tests/magic.tcl

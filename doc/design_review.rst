@@ -4,8 +4,8 @@ Design review
 Findings R1 to R13 were raised against the plan before the first cell was drawn, S1 in a second
 reading of the plan, V1 to V11 in a review of the first synthesiser against the plan, W1 to W10
 in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
-X1 to X6 in the work on the chain check, the cell models and the block netlist, and Y1 to Y9 in a
-review of that work. The table
+X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
+review of that work, and Z1 to Z4 in a trial of the drawn cells in OpenROAD. The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
@@ -191,9 +191,9 @@ test or run that covers it. A finding whose part is not built yet names the part
      - OpenROAD's pin access finds no access point on 16 of 18 signal pins of abstracts written
        with ``lef write -pinonly``, and on 5 of 18 with the whole-net pins of plain ``lef write``.
      - blocks the routed block
-     - The abstracts go back to plain ``lef write``. Keeping an access point free is left to the
-       pin access work.
-     - ``miss:pins:access``; ``checks/pin_access`` (not built).
+     - The abstracts go back to plain ``lef write``. synth keeps an access point free on every
+       signal pin (Z1).
+     - ``checks/pin_access`` in ``make test`` on every drawn cell.
    * - W2
      - With ``-pinonly`` the Metal2 clock track of a clocked cell was an obstruction, so the slice's
        strap could never join CLK.
@@ -348,4 +348,42 @@ test or run that covers it. A finding whose part is not built yet names the part
      - style
      - Title lines only, and the document names the netlist's nets.
      - Read in full.
-
+   * - Z1
+     - A ten-instance block of gs_dfftspc_r_x1 and gs_xor2_x1 stops in OpenROAD's detailed router
+       with "No access point for x01/B": the XOR's pin B lies under an internal Metal2 wire and is
+       boxed in on Metal1. signoff's lef check passes the cell, since it proves the abstract true,
+       not reachable.
+     - blocks the routed block
+     - After routing, synth finds on each signal pin's Metal1 a crossing of the 0.48 um grid and a
+       pin track where a Via1, its Metal2 and a Metal2 escape along the track (0.72 um from the
+       via's centre, the Metal2 minimum area) keep the spacing from every other net; failing
+       that, it reaches one on Metal1, or routes again the few nets in the way, or routes the cell
+       again with the spot reserved. The spot is kept free of fill, and the report gives it.
+       gs_mux2_x1 grew from 11 to 12 sites; the other four kept their size.
+     - ``checks/pin_access`` on every drawn cell in ``make test``; ``tests/pin_access.test``
+       (``xor_boxed.lef``, the abstract before the fix, fails on pin B); ``flow/route_trial.tcl``
+       (run outside CI).
+   * - Z2
+     - OpenROAD found no access point on a pin whose Via1 had Metal2 room for 0.69 um up the
+       track from its centre, and one with 0.74 um: the escape of an access point must hold a
+       Metal2 wire of the minimum area, not only reach the next track.
+     - blocks routing
+     - The escape runs 0.72 um (Mn_d over Mn_a) from the via's centre.
+     - ``tests/pin_access.test``: ``open.lef`` passes with one access point, ``short.lef``, 0.05 um
+       shorter, fails.
+   * - Z3
+     - Magic's abstracts put gate poly in the pins and start with NOWIREEXTENSIONATPIN, which
+       OpenROAD warns about as obsolete.
+     - warning
+     - views moves every pin shape on a layer that the kit's technology LEF does not call a
+       routing layer into OBS, and drops the statement. checks/pin_access fails on any warning
+       while reading a cell's LEF.
+     - ``tests/lef.test``; ``tests/pin_access.test`` (``obsolete.lef`` fails).
+   * - Z4
+     - In the installed OpenROAD, ``detailed_route -bottom_routing_layer`` stops with DRT-0511, and
+       the kit platform's make_tracks.tcl puts Metal1 on 0.48 um and Metal2 on 0.42 um, the other
+       way round from the technology LEF's pitches that the slice is built on.
+     - blocks routing
+     - Routing layers come from ``set_routing_layers``, and tracks from ``make_tracks`` on the
+       technology LEF's pitches (doc/routing.md).
+     - ``checks/pin_access``; ``flow/route_trial.tcl``.

@@ -219,5 +219,35 @@ foreach value {0.205 0.22} {
 }
 
 set failed $::tcltest::numTests(Failed)
+# access points
+
+test synth-5.1 {an access escape runs the Metal2 minimum area's length from the via's centre} -body {
+    # hand calculation: Mn_d / Mn_a = 0.144 / 0.20 = 0.72 um, longer than
+    # one pin pitch and half a wire, 0.42 + 0.10 = 0.52 um
+    format %.3f [::gusset::access_length [dict get $template pin_pitch]]
+} -result 0.720
+
+test synth-5.2 {the escape up and down from a via at (0.96, 2.10)} -body {
+    set pad [list 0.29 0.20 0.29]
+    lmap rects [::gusset::access_rects 0.96 2.10 $pad [dict get $template pin_pitch] 0] {
+        lmap rect $rects {rounded $rect}
+    }
+} -result {{{0.815 2.000 1.105 2.200} {0.860 1.955 1.060 2.820}} {{0.815 2.000 1.105 2.200} {0.860 1.380 1.060 2.245}}}
+
+test synth-5.3 {each drawn cell's report gives an access point for every signal pin} -body {
+    set missing {}
+    foreach path [lsort [glob cells/gs_*.spice]] {
+        set cell [file rootname [file tail $path]]
+        set netlist [::gusset::netlist_read $path]
+        set channel [open build/reports/$cell.txt]
+        set report [read $channel]
+        close $channel
+        foreach port [::gusset::signal_ports $netlist] {
+            if {![regexp -line "^pin $port: access point at " $report]} {lappend missing "$cell $port"}
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests
 exit [expr {$failed > 0}]

@@ -13,6 +13,7 @@ namespace eval ::gusset::route {
     variable partners
     variable sidewall
     variable coupling_weight 0.02
+    variable vias_allowed 1
 }
 
 # Pairs of nets that pay for running side by side, with each layer's
@@ -38,8 +39,8 @@ proc ::gusset::route::partner_rects {net} {
     set result [dict create m1 {} m2 {}]
     if {![info exists partners($net)]} {return $result}
     foreach shape $shapes {
-        lassign $shape name x1 y1 x2 y2 owner
-        if {$owner in $partners($net) && [dict exists $result $name]} {
+        lassign $shape name x1 y1 x2 y2 owner kind
+        if {$owner in $partners($net) && [dict exists $result $name] && $kind ne "keepout"} {
             dict lappend result $name [list $x1 $y1 $x2 $y2]
         }
     }
@@ -301,7 +302,8 @@ proc ::gusset::route::search {net sources targets} {
                 set spaced 0
             }
         }
-        if {$spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
+        variable vias_allowed
+        if {$vias_allowed && $spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
             # a via pad pays for its coupling like a wire of its own width
             set pad_cost [expr {$via_cost + [lindex $layer(m2) 4] * [coupling_cost m2 [dict get $nearby m2] [lindex $xs $i] [lindex $ys $j]]}]
             lappend neighbours "$other,$i,$j" $pad_cost
@@ -426,8 +428,8 @@ proc ::gusset::route::notch_free {name x1 y1 x2 y2 net} {
     variable layer
     set spacing [lindex $layer($name) 1]
     foreach shape $shapes {
-        lassign $shape other_layer a1 b1 a2 b2 other
-        if {$other_layer ne $name || $other ne $net} continue
+        lassign $shape other_layer a1 b1 a2 b2 other kind
+        if {$other_layer ne $name || $other ne $net || $kind eq "keepout"} continue
         set dx [expr {max($a1 - $x2, $x1 - $a2)}]
         set dy [expr {max($b1 - $y2, $y1 - $b2)}]
         if {$dx <= 1e-6 && $dy <= 1e-6} {
@@ -465,13 +467,28 @@ proc ::gusset::route::union_area {rects} {
     return $area
 }
 
+# Area of a rectangle that a set of others covers.
+proc ::gusset::route::covered_area {rect others} {
+    lassign $rect x1 y1 x2 y2
+    set inside {}
+    foreach other $others {
+        lassign $other a1 b1 a2 b2
+        set c1 [expr {max($a1, $x1)}]
+        set d1 [expr {max($b1, $y1)}]
+        set c2 [expr {min($a2, $x2)}]
+        set d2 [expr {min($b2, $y2)}]
+        if {$c2 > $c1 + 1e-9 && $d2 > $d1 + 1e-9} {lappend inside [list $c1 $d1 $c2 $d2]}
+    }
+    return [expr {[llength $inside] ? [union_area $inside] : 0.0}]
+}
+
 # Connected pieces of one net on one layer, as lists of rectangles.
 proc ::gusset::route::pieces {name net} {
     variable shapes
     set rects {}
     foreach shape $shapes {
-        lassign $shape other_layer x1 y1 x2 y2 owner
-        if {$other_layer eq $name && $owner eq $net} {lappend rects [list $x1 $y1 $x2 $y2]}
+        lassign $shape other_layer x1 y1 x2 y2 owner kind
+        if {$other_layer eq $name && $owner eq $net && $kind ne "keepout"} {lappend rects [list $x1 $y1 $x2 $y2]}
     }
     set groups {}
     foreach rect $rects {
@@ -545,6 +562,24 @@ proc ::gusset::route::fix_area {name min_area nets} {
     }
 }
 
+# Take the routed wiring of some nets out, keeping fixed shapes, pins and
+# reserved spots, and mark the grid again from what is left.
+proc ::gusset::route::remove_nets {nets} {
+    variable shapes
+    variable block
+    set keep {}
+    foreach shape $shapes {
+        lassign $shape name x1 y1 x2 y2 net kind
+        if {$net in $nets && $kind ni {fixed pin keepout}} continue
+        lappend keep $shape
+    }
+    set shapes {}
+    array unset block
+    foreach shape $keep {
+        add {*}$shape
+    }
+}
+
 # Save and restore the routing state, for another try in a new order.
 proc ::gusset::route::snapshot {} {
     variable shapes
@@ -573,8 +608,8 @@ proc ::gusset::route::fill_notches {name nets} {
         foreach net $nets {
             set rects {}
             foreach shape $shapes {
-                lassign $shape other x1 y1 x2 y2 owner
-                if {$other eq $name && $owner eq $net} {lappend rects [list $x1 $y1 $x2 $y2]}
+                lassign $shape other x1 y1 x2 y2 owner kind
+                if {$other eq $name && $owner eq $net && $kind ne "keepout"} {lappend rects [list $x1 $y1 $x2 $y2]}
             }
             set strips $rects
             set rects [lsort -unique $rects]
@@ -607,17 +642,7 @@ proc ::gusset::route::fill_notches {name nets} {
                     if {$gap_x <= 1e-6} {lset raw 0 [expr {max($ax1, $bx1)}]; lset raw 2 [expr {min($ax2, $bx2)}]}
                     if {$gap_y <= 1e-6} {lset raw 1 [expr {max($ay1, $by1)}]; lset raw 3 [expr {min($ay2, $by2)}]}
                     lassign $raw fx1 fy1 fx2 fy2
-                    set inside {}
-                    foreach strip $strips {
-                        lassign $strip sx1 sy1 sx2 sy2
-                        set cx1 [expr {max($sx1, $fx1)}]
-                        set cy1 [expr {max($sy1, $fy1)}]
-                        set cx2 [expr {min($sx2, $fx2)}]
-                        set cy2 [expr {min($sy2, $fy2)}]
-                        if {$cx2 > $cx1 + 1e-9 && $cy2 > $cy1 + 1e-9} {lappend inside [list $cx1 $cy1 $cx2 $cy2]}
-                    }
-                    set covered [expr {[llength $inside] ? [union_area $inside] : 0.0}]
-                    if {$covered >= ($fx2 - $fx1) * ($fy2 - $fy1) - 1e-6} continue
+                    if {[covered_area $raw $strips] >= ($fx2 - $fx1) * ($fy2 - $fy1) - 1e-6} continue
                     lassign $full fx1 fy1 fx2 fy2
 
                     if {$gap_x <= 1e-6 && $gap_y > 1e-6 && $fx2 - $fx1 < $width - 1e-6} {

@@ -6,6 +6,8 @@ namespace eval ::gusset {
     variable synth_shifts 3
     # route orders for one cell over all its placements and passes
     variable synth_order_budget 96
+    # access spots tried, each with the wiring in its way routed again
+    variable synth_ripup_tries 6
     # first column layout tried; tests set it to draw an aligned layout
     variable synth_first_layout 0
     variable orders_used 0
@@ -448,7 +450,7 @@ proc ::gusset::synth_route {netlist template plan} {
             dict for {node distance} $spacing_now {lappend special [list $node $clock_net $distance]}
         }
         set route::coupling_weight [expr {0.02 * 2 ** ($pass - 1)}]
-        if {[catch {synth_route_pass $netlist $template $plan $layers $special} result]} {
+        if {[catch {synth_route_access $netlist $template $plan $layers $special} result]} {
             if {$kept eq ""} {error $result}
             puts "gusset synth: pass $pass stopped ($result); pass [dict get $kept pass] is kept"
             break
@@ -476,10 +478,30 @@ proc ::gusset::synth_route {netlist template plan} {
     return $plan
 }
 
+# Metal2 that an access point of a port at (x, y) needs: a Via1 pad and a
+# straight escape along the Metal2 track, up or down, past the next Metal1
+# pin track and as long from the via's centre as a Metal2 wire of the
+# minimum area, at the rule spacing from every other net's Metal2. Returns the rectangles of each free
+# direction, up first, as {{pad escape} ...}; empty when neither is free.
+proc ::gusset::access_spots {x y port pad pitch} {
+    set result {}
+    foreach rects [access_rects $x $y $pad $pitch 0] {
+        set free 1
+        foreach rect $rects {
+            if {![route::clear m2 {*}$rect $port]} {set free 0}
+        }
+        if {$free} {lappend result $rects}
+    }
+    return $result
+}
+
 # Each dynamic node's clock coupling on the routed cell, with the clock
 # distance that a clock wire along its longest wire would need.
 proc ::gusset::disturbance_report {plan dynamic clock_net holding spacing f_dist} {
-    set shapes [dict get $plan shapes]
+    # reserved spots are not metal
+    set shapes [lmap shape [dict get $plan shapes] {
+        expr {[lindex $shape 6] eq "keepout" ? [continue] : $shape}
+    }]
     set report [dict create]
     foreach node $dynamic {
         set node_ff [expr {[dict get $holding $node] + [wire_capacitance $shapes $node]}]
@@ -506,7 +528,258 @@ proc ::gusset::disturbance_report {plan dynamic clock_net holding spacing f_dist
     return $report
 }
 
-proc ::gusset::synth_route_pass {netlist template plan layers special} {
+# Route with an access point on every signal pin. A pass that leaves a
+# port without one is routed again with that port's spot reserved before
+# the other nets, where the first pass's wiring left room, and then with
+# every signal pin's spot reserved.
+proc ::gusset::synth_route_access {netlist template plan layers special} {
+    set signal [signal_ports $netlist]
+    set reserve {}
+    set avoid {}
+    foreach round {1 2 3} {
+        if {![catch {synth_route_pass $netlist $template $plan $layers $special $reserve $avoid} result]} {
+            return $result
+        }
+        if {[lindex $::errorCode 0] ne "GUSSET" || [lindex $::errorCode 1] ne "ACCESS"} {
+            return -code error -errorcode $::errorCode $result
+        }
+        lassign $::errorCode - - missing shapes
+        if {$round == 1} {
+            set avoid [lmap shape $shapes {
+                expr {[lindex $shape 0] in {m1 m2} && [lindex $shape 6] ni {fixed pin keepout} ? $shape : [continue]}
+            }]
+        }
+        set reserve [expr {$round == 1 ? $missing : $signal}]
+    }
+    error $result
+}
+
+proc ::gusset::signal_ports {netlist} {
+    return [lmap port [dict get $netlist ports] {
+        expr {$port in {VDD VSS VNW VSUB} ? [continue] : $port}
+    }]
+}
+
+# An access point of a routed port: a crossing of the x grid and a Metal1
+# pin track whose Via1 Metal1 enclosure lies in the port's own Metal1, whose
+# cut keeps the cut spacing and whose Metal2 (access_spots) keeps the
+# spacing from every other net. Returns {x y {pad escape}} or "".
+proc ::gusset::find_access {template width port layers} {
+    set own {}
+    foreach shape $route::shapes {
+        lassign $shape name x1 y1 x2 y2 net kind
+        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {lappend own [list $x1 $y1 $x2 $y2]}
+    }
+    if {![llength $own]} {return ""}
+    foreach spot [access_candidates $template $width $port $layers] {
+        lassign $spot x y enclosure spots
+        if {[covered $enclosure $own]} {
+            return [list $x $y [lindex $spots 0]]
+        }
+    }
+    return ""
+}
+
+# Crossings of the x grid and the Metal1 pin tracks between the guard
+# bands where a Via1 of the port could stand: its cut keeps the cut
+# spacing and its Metal2 pad and escape keep the spacing from every other
+# net. Each is {x y enclosure spots}, enclosure being the Via1's Metal1.
+proc ::gusset::access_candidates {template width port layers} {
+    lassign [lindex $layers 0] - - - - - pad1_x pad1_y
+    lassign [lindex $layers 1] - - - - - pad2_x pad2_y
+    set pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
+    set site [dict get $template site]
+    set cut_reach [expr {[rule V1_a] + [rule V1_b]}]
+    set cuts {}
+    foreach shape $route::shapes {
+        lassign $shape name x1 y1 x2 y2 net
+        if {$name eq "v1" && $net ne $port} {lappend cuts [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]}
+    }
+    set result {}
+    foreach y [dict get $template pin_tracks] {
+        if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
+        for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
+            set cut_free 1
+            foreach cut $cuts {
+                lassign $cut cx cy
+                if {abs($cx - $x) < $cut_reach - 1e-6 && abs($cy - $y) < $cut_reach - 1e-6} {set cut_free 0}
+            }
+            if {!$cut_free} continue
+            set spots [access_spots $x $y $port $pad [dict get $template pin_pitch]]
+            if {![llength $spots]} continue
+            set enclosure [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]
+            lappend result [list [fmt $x] [fmt $y] $enclosure $spots]
+        }
+    }
+    return $result
+}
+
+# Reach an access point from a routed port on Metal1 alone: the shortest
+# Metal1 path from the port's Metal1 to a candidate whose Via1 Metal1
+# enclosure keeps the spacing from every other net. Draws the path and the
+# enclosure and returns the spot, or "" when none is reachable.
+proc ::gusset::extend_access {template width port layers} {
+    set targets {}
+    set spot_of [dict create]
+    foreach spot [access_candidates $template $width $port $layers] {
+        lassign $spot x y enclosure
+        if {![route::clear m1 {*}$enclosure $port] || ![route::notch_free m1 {*}$enclosure $port]} continue
+        set i [lsearch -real $route::xs $x]
+        set j [lsearch -real $route::ys $y]
+        if {$i < 0 || $j < 0} continue
+        lappend targets "m1,$i,$j"
+        dict set spot_of "m1,$i,$j" $spot
+    }
+    if {![llength $targets]} {return ""}
+    set sources {}
+    foreach shape $route::shapes {
+        lassign $shape name x1 y1 x2 y2 net kind
+        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {
+            lappend sources {*}[route::inside m1 [list [list $x1 $y1 $x2 $y2]]]
+        }
+    }
+    set route::vias_allowed 0
+    set path [route::search $port [lsort -unique $sources] $targets]
+    set route::vias_allowed 1
+    if {![llength $path]} {return ""}
+    route::commit $port $path
+    lassign [dict get $spot_of [lindex $path end]] x y enclosure spots
+    route::add m1 {*}$enclosure $port pad
+    return [list $x $y [lindex $spots 0]]
+}
+
+# Make room for an access point on a routed port whose Metal1 has none:
+# at a crossing of the x grid and a pin track inside the port's Metal1,
+# the wiring of the few other nets whose Metal2 or Via1 stands in the way
+# is taken out, the spot is reserved and those nets are routed again.
+# Spots are tried by the count of nets in the way, up to a fixed count.
+proc ::gusset::ripup_access {template width port layers terminals order} {
+    lassign [lindex $layers 0] - - - - - pad1_x pad1_y
+    lassign [lindex $layers 1] - - - - - pad2_x pad2_y
+    set pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
+    set pitch [dict get $template pin_pitch]
+    set site [dict get $template site]
+    set cut_reach [expr {[rule V1_a] + [rule V1_b]}]
+    set own {}
+    foreach shape $route::shapes {
+        lassign $shape name x1 y1 x2 y2 net kind
+        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {lappend own [list $x1 $y1 $x2 $y2]}
+    }
+    set candidates {}
+    foreach y [dict get $template pin_tracks] {
+        if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
+        for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
+            set enclosure [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]
+            if {![covered $enclosure $own]} continue
+            foreach rects [access_rects $x $y $pad $pitch $width] {
+                set in_way [access_in_way $port $x $y $rects $cut_reach]
+                if {$in_way eq "fixed"} continue
+                lappend candidates [list [llength $in_way] [fmt $x] [fmt $y] $rects $in_way]
+            }
+        }
+    }
+    set tried 0
+    foreach candidate [lsort -integer -index 0 $candidates] {
+        if {[incr tried] > $::gusset::synth_ripup_tries} break
+        lassign $candidate - x y rects in_way
+        set state [route::snapshot]
+        route::remove_nets $in_way
+        foreach rect $rects {route::add m2 {*}$rect $port keepout}
+        set routed 1
+        foreach net $order {
+            if {$net ni $in_way} continue
+            if {![route::connect $net [dict get $terminals $net]]} {
+                set routed 0
+                break
+            }
+        }
+        if {$routed} {return [list $x $y $rects]}
+        route::restore $state
+    }
+    return ""
+}
+
+# The Metal2 of an access point at (x, y) in each direction, as
+# access_spots draws it, without a test against other nets.
+proc ::gusset::access_rects {x y pad pitch width} {
+    lassign $pad pad_x pad_y pad_long
+    set half_wire [expr {[rule Mn_a] / 2.0}]
+    set reach [expr {max($pad_y, $pad_long) / 2.0}]
+    set length [access_length $pitch]
+    set via_pad [list [expr {$x - $pad_x / 2.0}] [expr {$y - $pad_y / 2.0}] [expr {$x + $pad_x / 2.0}] [expr {$y + $pad_y / 2.0}]]
+    set result {}
+    foreach direction {1 -1} {
+        set near [expr {$y - $direction * $reach}]
+        set far [expr {$y + $direction * $length}]
+        lappend result [list $via_pad [list [expr {$x - $half_wire}] [fmt [expr {min($near, $far)}]] [expr {$x + $half_wire}] [fmt [expr {max($near, $far)}]]]]
+    }
+    return $result
+}
+
+# Nets whose routed Metal2 or Via1 come within the spacing of an access
+# point's rectangles, or "fixed" when a shape that cannot move does.
+proc ::gusset::access_in_way {port x y rects cut_reach} {
+    set nets {}
+    foreach shape $route::shapes {
+        lassign $shape name a1 b1 a2 b2 net kind
+        if {$net eq $port} continue
+        if {$name eq "v1"} {
+            set cx [expr {($a1 + $a2) / 2.0}]
+            set cy [expr {($b1 + $b2) / 2.0}]
+            if {abs($cx - $x) < $cut_reach - 1e-6 && abs($cy - $y) < $cut_reach - 1e-6} {
+                if {$kind in {fixed pin keepout}} {return fixed}
+                if {$net ni $nets} {lappend nets $net}
+            }
+            continue
+        }
+        if {$name ne "m2"} continue
+        set spacing [route::spacing m2 $port $net]
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {max($a1 - $x2, $x1 - $a2) < $spacing - 1e-6 && max($b1 - $y2, $y1 - $b2) < $spacing - 1e-6} {
+                if {$kind in {fixed pin keepout}} {return fixed}
+                if {$net ni $nets} {lappend nets $net}
+                break
+            }
+        }
+    }
+    return $nets
+}
+
+# How far the Metal2 of an access point runs from the via's centre: past
+# the next pin track, and as long as a Metal2 wire of the minimum area.
+proc ::gusset::access_length {pitch} {
+    set half_wire [expr {[rule Mn_a] / 2.0}]
+    return [expr {max($pitch + $half_wire, [snap_up [expr {[rule Mn_d] / [rule Mn_a]}]])}]
+}
+
+# True when a rectangle lies inside the union of others.
+proc ::gusset::covered {rect others} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {[route::covered_area $rect $others] >= ($x2 - $x1) * ($y2 - $y1) - 1e-6}]
+}
+
+# Shapes of other nets that a pin and its access spot come within the
+# spacing of.
+proc ::gusset::access_conflicts {port pin_rect access avoid} {
+    set count 0
+    foreach shape $avoid {
+        lassign $shape name a1 b1 a2 b2 net
+        if {$net eq $port} continue
+        set rects [expr {$name eq "m1" ? [list $pin_rect] : $access}]
+        set spacing [expr {$name eq "m1" ? [rule M1_b] : [rule Mn_b]}]
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {max($a1 - $x2, $x1 - $a2) < $spacing - 1e-6 && max($b1 - $y2, $y1 - $b2) < $spacing - 1e-6} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
+}
+
+proc ::gusset::synth_route_pass {netlist template plan layers special {reserve {}} {avoid {}}} {
     set width [dict get $plan width]
     set height [dict get $plan height]
     set step [dict get $plan step]
@@ -609,6 +882,10 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
 
     # pins on free track crossings near their terminals
     set pins [dict create]
+    set pin_pitch [dict get $template pin_pitch]
+    # the Metal2 of a Via1 in either orientation: the pad that this router
+    # draws, and one turned a quarter, as a router outside may place it
+    set access_pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
     set pin_half_x [expr {[dict get $template pad_width] / 2.0}]
     set pin_half_y [expr {[dict get $template pad_height] / 2.0}]
     set used_x {}
@@ -634,28 +911,43 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
                 if {$i < 0 || $j < 0} continue
                 if {![route::free via m1 $i $j $port]} continue
                 if {![route::notch_free m1 [expr {$x - $pin_half_x}] [expr {$track - $pin_half_y}] [expr {$x + $pin_half_x}] [expr {$track + $pin_half_y}] $port]} continue
-                set cost 0.0
-                if {[llength $near]} {
-                    set cost 1e9
-                    foreach point $near {
-                        lassign $point px py
-                        set cost [expr {min($cost, abs($x - $px) + abs($track - $py))}]
-                    }
+                set spots {{}}
+                if {$port in $reserve} {
+                    if {![route::via_free $i $j $port]} continue
+                    set spots [access_spots $x $track $port $access_pad $pin_pitch]
                 }
-                if {[fmt $x] in $used_x} {set cost [expr {$cost + 100}]}
-                if {$cost < $best_cost} {
-                    set best_cost $cost
-                    set best [list $x $track]
+                foreach access $spots {
+                    set cost 0.0
+                    if {[llength $near]} {
+                        set cost 1e9
+                        foreach point $near {
+                            lassign $point px py
+                            set cost [expr {min($cost, abs($x - $px) + abs($track - $py))}]
+                        }
+                    }
+                    if {[fmt $x] in $used_x} {set cost [expr {$cost + 100}]}
+                    if {$port in $reserve} {
+                        set pin_rect [list [expr {$x - $pin_half_x}] [expr {$track - $pin_half_y}] [expr {$x + $pin_half_x}] [expr {$track + $pin_half_y}]]
+                        set cost [expr {$cost + 10 * [access_conflicts $port $pin_rect $access $avoid]}]
+                    }
+                    if {$cost < $best_cost} {
+                        set best_cost $cost
+                        set best [list $x $track $access]
+                    }
                 }
             }
         }
         if {$best eq ""} {
-            error "gusset synth: no free pin place for port $port"
+            error "gusset synth: no free pin place for port $port (a Metal1 pin track crossing where a Via1, its Metal2 enclosure and a Metal2 escape past the next track keep the spacing from every other net)"
         }
-        lassign $best x y
+        lassign $best x y access
         lappend used_x [fmt $x]
         set rect [list m1 [expr {$x - $pin_half_x}] [expr {$y - $pin_half_y}] [expr {$x + $pin_half_x}] [expr {$y + $pin_half_y}]]
         route::add {*}$rect $port pin
+        # The access spot stays free of other nets' Metal2 while they route.
+        foreach shape $access {
+            route::add m2 {*}$shape $port keepout
+        }
         dict set pins $port [list $x $y]
         dict lappend terminals $port [list $rect]
     }
@@ -698,6 +990,37 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
         error "gusset synth: net $failed cannot be routed (orders tried: [llength $orders])"
     }
 
+    # an access point on every signal pin, found on its wiring or reached
+    # on Metal1, kept free of other nets' Metal2 from here on
+    set access [dict create]
+    set missing {}
+    foreach port [signal_ports $netlist] {
+        set how "on its wiring"
+        set spot [find_access $template $width $port $layers]
+        if {$spot eq "" && $port ni $reserve} {
+            set how "reached on Metal1"
+            set spot [extend_access $template $width $port $layers]
+        }
+        if {$spot eq "" && $port ni $reserve} {
+            set how "cleared by routing the nets in its way again"
+            set spot [ripup_access $template $width $port $layers $terminals $order]
+        }
+        if {$spot eq ""} {
+            lappend missing $port
+            continue
+        }
+        if {$port in $reserve} {set how "reserved before routing"}
+        lappend spot $how
+        foreach rect [lindex $spot 2] {
+            route::add m2 {*}$rect $port keepout
+        }
+        dict set access $port $spot
+    }
+    if {[llength $missing]} {
+        return -code error -errorcode [list GUSSET ACCESS $missing $route::shapes] \
+            "gusset synth: no access point on pin [join $missing {, }]: no Metal1 pin track crossing of the pin where a Via1, its Metal2 enclosure and a Metal2 escape past the next track keep the spacing from every other net"
+    }
+
     # guard taps where the strips are free
     set tap_width [expr {max($pad1_x, [snap_up [expr {[rule M1_d] / $pad1_y}]])}]
     set taps {}
@@ -738,6 +1061,7 @@ proc ::gusset::synth_route_pass {netlist template plan layers special} {
     route::fix_area m2 [rule Mn_d] [lsearch -all -inline -not -regexp $nets {^(VSUB|VNW)$}]
 
     dict set plan pins $pins
+    dict set plan access $access
     dict set plan taps $taps
     dict set plan shapes $route::shapes
     return $plan
@@ -919,7 +1243,14 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
         [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
     lassign [dict get $plan attempts] tried extra orders
     set limit [expr {($::gusset::synth_shifts + 1) * ($::gusset::synth_extra_sites + 1)}]
-    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width, $orders of $::gusset::synth_order_budget route orders"
+    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width, $orders of $::gusset::synth_order_budget route orders, up to $::gusset::synth_ripup_tries access spots tried for each pin"
+    dict for {port spot} [dict get $plan access] {
+        lassign $spot x y rects how
+        set escape [lindex $rects 1]
+        lassign $escape - low - high
+        lappend lines [format "pin %s: access point at %.3f %.3f, Metal2 escape %s from %.3f to %.3f, %s" $port $x $y \
+            [expr {$high - $y > $y - $low ? "up" : "down"}] $low $high $how]
+    }
     set f_dist [dict get $template f_dist]
     dict for {node load} [dict get $netlist notes loads] {
         lappend lines [format "output %s: C_n counts its least external load of %.2f fF" $node $load]

@@ -9,6 +9,7 @@ foreach path {
     libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json
     libs.tech/magic/ihp-sg13g2-extract.tech
     libs.tech/ngspice/models
+    libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 } {
     file mkdir [file dirname [file join $fake $path]]
     file link -symbolic [file join $fake $path] [file join $kit $path]
