@@ -229,7 +229,7 @@ test synth-5.1 {an access escape runs the Metal2 minimum area's length from the 
 
 test synth-5.2 {the escape up and down from a via at (0.96, 2.10)} -body {
     set pad [list 0.29 0.20 0.29]
-    lmap rects [::gusset::access_rects 0.96 2.10 $pad [dict get $template pin_pitch] 0] {
+    lmap rects [::gusset::access_rects 0.96 2.10 $pad [dict get $template pin_pitch]] {
         lmap rect $rects {rounded $rect}
     }
 } -result {{{0.815 2.000 1.105 2.200} {0.860 1.955 1.060 2.820}} {{0.815 2.000 1.105 2.200} {0.860 1.380 1.060 2.245}}}

@@ -478,14 +478,14 @@ proc ::gusset::synth_route {netlist template plan} {
     return $plan
 }
 
-# Metal2 that an access point of a port at (x, y) needs: a Via1 pad and a
-# straight escape along the Metal2 track, up or down, past the next Metal1
-# pin track and as long from the via's centre as a Metal2 wire of the
-# minimum area, at the rule spacing from every other net's Metal2. Returns the rectangles of each free
-# direction, up first, as {{pad escape} ...}; empty when neither is free.
+# Metal2 that an access point of a port at (x, y) needs, where it keeps the
+# rule spacing from every other net's Metal2: a Via1 pad and a straight
+# escape along the Metal2 track (access_rects). Returns the rectangles of
+# each free direction, up first, as {{pad escape} ...}; empty when neither
+# is free.
 proc ::gusset::access_spots {x y port pad pitch} {
     set result {}
-    foreach rects [access_rects $x $y $pad $pitch 0] {
+    foreach rects [access_rects $x $y $pad $pitch] {
         set free 1
         foreach rect $rects {
             if {![route::clear m2 {*}$rect $port]} {set free 0}
@@ -565,11 +565,7 @@ proc ::gusset::signal_ports {netlist} {
 # cut keeps the cut spacing and whose Metal2 (access_spots) keeps the
 # spacing from every other net. Returns {x y {pad escape}} or "".
 proc ::gusset::find_access {template width port layers} {
-    set own {}
-    foreach shape $route::shapes {
-        lassign $shape name x1 y1 x2 y2 net kind
-        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {lappend own [list $x1 $y1 $x2 $y2]}
-    }
+    set own [own_metal1 $port]
     if {![llength $own]} {return ""}
     foreach spot [access_candidates $template $width $port $layers] {
         lassign $spot x y enclosure spots
@@ -578,6 +574,16 @@ proc ::gusset::find_access {template width port layers} {
         }
     }
     return ""
+}
+
+# The routed Metal1 of a net, as rectangles.
+proc ::gusset::own_metal1 {net} {
+    set own {}
+    foreach shape $route::shapes {
+        lassign $shape name x1 y1 x2 y2 owner kind
+        if {$name eq "m1" && $owner eq $net && $kind ne "keepout"} {lappend own [list $x1 $y1 $x2 $y2]}
+    }
+    return $own
 }
 
 # Crossings of the x grid and the Metal1 pin tracks between the guard
@@ -631,15 +637,9 @@ proc ::gusset::extend_access {template width port layers} {
         dict set spot_of "m1,$i,$j" $spot
     }
     if {![llength $targets]} {return ""}
-    set sources {}
-    foreach shape $route::shapes {
-        lassign $shape name x1 y1 x2 y2 net kind
-        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {
-            lappend sources {*}[route::inside m1 [list [list $x1 $y1 $x2 $y2]]]
-        }
-    }
+    set sources [route::inside m1 [own_metal1 $port]]
     set route::vias_allowed 0
-    set path [route::search $port [lsort -unique $sources] $targets]
+    set path [route::search $port $sources $targets]
     set route::vias_allowed 1
     if {![llength $path]} {return ""}
     route::commit $port $path
@@ -660,18 +660,14 @@ proc ::gusset::ripup_access {template width port layers terminals order} {
     set pitch [dict get $template pin_pitch]
     set site [dict get $template site]
     set cut_reach [expr {[rule V1_a] + [rule V1_b]}]
-    set own {}
-    foreach shape $route::shapes {
-        lassign $shape name x1 y1 x2 y2 net kind
-        if {$name eq "m1" && $net eq $port && $kind ne "keepout"} {lappend own [list $x1 $y1 $x2 $y2]}
-    }
+    set own [own_metal1 $port]
     set candidates {}
     foreach y [dict get $template pin_tracks] {
         if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
         for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
             set enclosure [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]
             if {![covered $enclosure $own]} continue
-            foreach rects [access_rects $x $y $pad $pitch $width] {
+            foreach rects [access_rects $x $y $pad $pitch] {
                 set in_way [access_in_way $port $x $y $rects $cut_reach]
                 if {$in_way eq "fixed"} continue
                 lappend candidates [list [llength $in_way] [fmt $x] [fmt $y] $rects $in_way]
@@ -699,9 +695,11 @@ proc ::gusset::ripup_access {template width port layers terminals order} {
     return ""
 }
 
-# The Metal2 of an access point at (x, y) in each direction, as
-# access_spots draws it, without a test against other nets.
-proc ::gusset::access_rects {x y pad pitch width} {
+# The Metal2 of an access point at (x, y), up and down: the Via1's Metal2
+# pad, and an escape along the track from the pad's far side past the next
+# pin track, as long from the via's centre as a Metal2 wire of the minimum
+# area (access_length).
+proc ::gusset::access_rects {x y pad pitch} {
     lassign $pad pad_x pad_y pad_long
     set half_wire [expr {[rule Mn_a] / 2.0}]
     set reach [expr {max($pad_y, $pad_long) / 2.0}]
