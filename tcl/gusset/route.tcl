@@ -13,6 +13,7 @@ namespace eval ::gusset::route {
     variable partners
     variable sidewall
     variable coupling_weight 0.02
+    # 0 while a search keeps to the layer it starts on
     variable vias_allowed 1
 }
 
@@ -225,6 +226,7 @@ proc ::gusset::route::inside {name rects} {
 
 # Shortest path from the tree to the target points, by Dijkstra on the grid.
 proc ::gusset::route::search {net sources targets} {
+    variable vias_allowed
     variable xs
     variable ys
     variable layer
@@ -302,7 +304,6 @@ proc ::gusset::route::search {net sources targets} {
                 set spaced 0
             }
         }
-        variable vias_allowed
         if {$vias_allowed && $spaced && [via_free $i $j $net] && [free wire $other $i $j $net]} {
             # a via pad pays for its coupling like a wire of its own width
             set pad_cost [expr {$via_cost + [lindex $layer(m2) 4] * [coupling_cost m2 [dict get $nearby m2] [lindex $xs $i] [lindex $ys $j]]}]
