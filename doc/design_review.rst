@@ -5,7 +5,7 @@ Findings R1 to R13 were raised against the plan before the first cell was drawn,
 reading of the plan, V1 to V11 in a review of the first synthesiser against the plan, W1 to W10
 in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
 X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
-review of that work, and Z1 to Z4 in a trial of the drawn cells in OpenROAD. The table
+review of that work, and Z1 to Z5 in a trial of the drawn cells in OpenROAD. The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
@@ -230,8 +230,8 @@ test or run that covers it. A finding whose part is not built yet names the part
      - A cell that never routes could spend about 4.4 minutes over eight placements, and aligned
        layouts a grid step apart were tried as different layouts.
      - CI over time
-     - One budget of 96 route orders a cell over all placements and passes, printed in the report,
-       and aligned layouts within a quarter site of a kept one are dropped.
+     - One budget of route orders a cell over all placements and passes (96, 160 since Z5),
+       printed in the report, and aligned layouts within a quarter site of a kept one are dropped.
      - ``tests/magic.tcl`` magic-1.10; ``tests/synth.test`` synth-3.4.
    * - W8
      - No aligned layout was built in CI, because all five cells route at the plain layout.
@@ -387,3 +387,13 @@ test or run that covers it. A finding whose part is not built yet names the part
      - Routing layers come from ``set_routing_layers``, and tracks from ``make_tracks`` on the
        technology LEF's pitches (doc/routing.md).
      - ``checks/pin_access``; ``flow/route_trial.tcl``.
+   * - Z5
+     - With access points kept, gs_mux2_x1 routes at its fourth placement after 93 of the 96 route
+       orders of its budget, and in the rule_spacing fault's build (Act_b 0.005 um lower) it
+       needed 98, so that build stopped and the fault went uncaught. Trying fewer orders in a
+       pass with reserved spots instead left the multiplexer at 13 sites.
+     - blocks a fault
+     - The budget is 160 route orders. The multiplexer's layout at the stock rules is unchanged.
+       The access search that makes it need so many orders is left as it is; synthesis that
+       generalises (issue 11) takes it up.
+     - signoff faults ``rule_spacing_activ`` and ``rule_spacing`` in CI.

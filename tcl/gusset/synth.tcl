@@ -5,7 +5,7 @@ namespace eval ::gusset {
     variable synth_extra_sites 1
     variable synth_shifts 3
     # route orders for one cell over all its placements and passes
-    variable synth_order_budget 96
+    variable synth_order_budget 160
     # access spots tried, each with the wiring in its way routed again
     variable synth_ripup_tries 6
     # first column layout tried; tests set it to draw an aligned layout
