@@ -586,15 +586,35 @@ proc ::gusset::own_metal1 {net} {
     return $own
 }
 
+# The Metal2 of a Via1 in either orientation, {x y long}: the pad that the
+# router draws, and the length of one turned a quarter, as a router outside
+# may place it.
+proc ::gusset::access_pad {layers} {
+    lassign [lindex $layers 1] - - - - - pad2_x pad2_y
+    return [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
+}
+
+# Crossings of the x grid and the Metal1 pin tracks between the guard
+# bands, each {x y enclosure}, enclosure being a Via1's Metal1 there.
+proc ::gusset::access_crossings {template width layers} {
+    lassign [lindex $layers 0] - - - - - pad1_x pad1_y
+    set site [dict get $template site]
+    set result {}
+    foreach y [dict get $template pin_tracks] {
+        if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
+        for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
+            lappend result [list $x $y [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]]
+        }
+    }
+    return $result
+}
+
 # Crossings of the x grid and the Metal1 pin tracks between the guard
 # bands where a Via1 of the port could stand: its cut keeps the cut
 # spacing and its Metal2 pad and escape keep the spacing from every other
 # net. Each is {x y enclosure spots}, enclosure being the Via1's Metal1.
 proc ::gusset::access_candidates {template width port layers} {
-    lassign [lindex $layers 0] - - - - - pad1_x pad1_y
-    lassign [lindex $layers 1] - - - - - pad2_x pad2_y
-    set pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
-    set site [dict get $template site]
+    set pad [access_pad $layers]
     set cut_reach [expr {[rule V1_a] + [rule V1_b]}]
     set cuts {}
     foreach shape $route::shapes {
@@ -602,20 +622,17 @@ proc ::gusset::access_candidates {template width port layers} {
         if {$name eq "v1" && $net ne $port} {lappend cuts [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]}
     }
     set result {}
-    foreach y [dict get $template pin_tracks] {
-        if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
-        for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
-            set cut_free 1
-            foreach cut $cuts {
-                lassign $cut cx cy
-                if {abs($cx - $x) < $cut_reach - 1e-6 && abs($cy - $y) < $cut_reach - 1e-6} {set cut_free 0}
-            }
-            if {!$cut_free} continue
-            set spots [access_spots $x $y $port $pad [dict get $template pin_pitch]]
-            if {![llength $spots]} continue
-            set enclosure [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]
-            lappend result [list [fmt $x] [fmt $y] $enclosure $spots]
+    foreach crossing [access_crossings $template $width $layers] {
+        lassign $crossing x y enclosure
+        set cut_free 1
+        foreach cut $cuts {
+            lassign $cut cx cy
+            if {abs($cx - $x) < $cut_reach - 1e-6 && abs($cy - $y) < $cut_reach - 1e-6} {set cut_free 0}
         }
+        if {!$cut_free} continue
+        set spots [access_spots $x $y $port $pad [dict get $template pin_pitch]]
+        if {![llength $spots]} continue
+        lappend result [list [fmt $x] [fmt $y] $enclosure $spots]
     }
     return $result
 }
@@ -654,24 +671,18 @@ proc ::gusset::extend_access {template width port layers} {
 # is taken out, the spot is reserved and those nets are routed again.
 # Spots are tried by the count of nets in the way, up to a fixed count.
 proc ::gusset::ripup_access {template width port layers terminals order} {
-    lassign [lindex $layers 0] - - - - - pad1_x pad1_y
-    lassign [lindex $layers 1] - - - - - pad2_x pad2_y
-    set pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
+    set pad [access_pad $layers]
     set pitch [dict get $template pin_pitch]
-    set site [dict get $template site]
     set cut_reach [expr {[rule V1_a] + [rule V1_b]}]
     set own [own_metal1 $port]
     set candidates {}
-    foreach y [dict get $template pin_tracks] {
-        if {$y < [dict get $template nmos_bottom] || $y > [dict get $template pmos_top]} continue
-        for {set x $site} {$x < $width - 1e-6} {set x [expr {$x + $site}]} {
-            set enclosure [list [expr {$x - $pad1_x / 2.0}] [expr {$y - $pad1_y / 2.0}] [expr {$x + $pad1_x / 2.0}] [expr {$y + $pad1_y / 2.0}]]
-            if {![covered $enclosure $own]} continue
-            foreach rects [access_rects $x $y $pad $pitch] {
-                set in_way [access_in_way $port $x $y $rects $cut_reach]
-                if {$in_way eq "fixed"} continue
-                lappend candidates [list [llength $in_way] [fmt $x] [fmt $y] $rects $in_way]
-            }
+    foreach crossing [access_crossings $template $width $layers] {
+        lassign $crossing x y enclosure
+        if {![covered $enclosure $own]} continue
+        foreach rects [access_rects $x $y $pad $pitch] {
+            set in_way [access_in_way $port $x $y $rects $cut_reach]
+            if {$in_way eq "fixed"} continue
+            lappend candidates [list [llength $in_way] [fmt $x] [fmt $y] $rects $in_way]
         }
     }
     set tried 0
@@ -881,9 +892,7 @@ proc ::gusset::synth_route_pass {netlist template plan layers special {reserve {
     # pins on free track crossings near their terminals
     set pins [dict create]
     set pin_pitch [dict get $template pin_pitch]
-    # the Metal2 of a Via1 in either orientation: the pad that this router
-    # draws, and one turned a quarter, as a router outside may place it
-    set access_pad [list $pad2_x $pad2_y [expr {[rule V1_a] + 2 * [rule V1_c1]}]]
+    set access_pad [access_pad $layers]
     set pin_half_x [expr {[dict get $template pad_width] / 2.0}]
     set pin_half_y [expr {[dict get $template pad_height] / 2.0}]
     set used_x {}
