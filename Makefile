@@ -9,12 +9,24 @@ TIMED := tclsh flow/timed.tcl
 # Magic echoes every box move
 QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
-.PHONY: all cells block block-extract template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
+.PHONY: all cells layout block block-extract extract lib liberty template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
 
-all: cells block
+all: cells block lib
 
 cells:
 	@$(TIMED) $(QUIET) cells env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) $(MAGIC) flow/cells.tcl
+
+# the layout alone, with no views: make layout CELLS=gs_dfftspc_r_x1
+layout:
+	@$(TIMED) $(QUIET) layout env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) GUSSET_VIEWS="" $(MAGIC) flow/cells.tcl
+
+# the netlists that signoff extract writes (build/extracted), which the characteriser simulates
+extract: cells
+	@$(TIMED) extract signoff extract signoff/gusset.toml $(CELLS)
+
+# Liberty at tt and ss (build/lib), characterised on the extracted netlists
+lib: extract
+	@$(TIMED) lib env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) tclsh flow/lib.tcl
 
 # prbs7_ser4 tiled from the slice plan, routed by OpenROAD, streamed by KLayout
 block: cells
@@ -33,6 +45,12 @@ lef: cells
 
 verilog: cells
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+
+# copy the rebuilt libraries over the committed ones; then make verilog takes
+# the models' specify delays from them
+liberty: lib
+	mkdir -p lib
+	cp $(BUILD)/lib/gusset_tt.lib $(BUILD)/lib/gusset_ss.lib lib/
 
 # E-TSPC data-chain rules on the block
 chain:
@@ -56,7 +74,7 @@ divider:
 divider-tt divider-ss:
 	@$(TIMED) $@ tclsh bench/divider.tcl $(@:divider-%=%)
 
-unit: block
+unit: block lib
 	@$(MAKE) --no-print-directory block-extract
 	@$(MAKE) --no-print-directory chain
 	@$(MAKE) --no-print-directory pin-access

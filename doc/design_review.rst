@@ -81,16 +81,22 @@ test or run that covers it. A finding whose part is not built yet names the part
      - logic check fails
      - ``precharge`` and ``levels`` for both latches. The schematic bench showed that tt, ff and
        fs, not ss, set the n-latch's ratioed level, so the bench judges the level at tt, ss, ff, fs
-       and sf, and the PMOS is sized for fs (0.907 VDD with 1.35 um).
-     - ``bench/schematic.tcl`` latch test at five corners (``doc/cells/sizing.md``); signoff logic on
-       the latches once their Verilog models exist.
+       and sf, and the PMOS is sized for fs (0.907 VDD with 1.35 um). A latch model alone still
+       failed signoff logic, because signoff moves the inputs while the latch holds: the Liberty
+       states the forcing inputs as ``preset`` (n-latch) and ``clear`` (p-latch). The levels are
+       taken from the ss run of ``make lib`` (``build/lib/CELL.txt``), widened to hold at tt too.
+     - ``bench/schematic.tcl`` latch test at five corners (``doc/cells/sizing.md``); signoff logic,
+       liberty and arcs on both latches at tt and ss in ``make test``;
+       ``tests/liberty_figures.test`` compares the characterised levels with the schematic bench.
    * - R8
      - CI runs 120 minutes, and decks in a fresh folder with an empty HOME find no PSP models.
      - CI fails
      - CI must end within 60 minutes on 2 cores and prints each step's time. Every deck loads the
        OSDI models itself.
-     - ``.ci/run`` on a clean clone with an empty HOME. ``bench/schematic.tcl`` loads the models in
-       its own decks.
+     - ``.ci/run`` on a clean clone with an empty HOME, which prints each step's time.
+       ``bench/schematic.tcl`` and the characteriser (``characterise/deck.tcl``) load the models in
+       their own decks, and each characterisation run gets its own folder as HOME. ``make lib``
+       took 279 s for five cells at two corners on 2 cores (``doc/characterise.md``).
    * - R9
      - The 125 C hold limit is measured only at tt and ss, while the fast process leaks most.
      - datasheet too optimistic

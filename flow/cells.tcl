@@ -8,6 +8,8 @@ set cells $env(GUSSET_CELLS)
 set template [expr {[info exists env(GUSSET_TEMPLATE)] ? $env(GUSSET_TEMPLATE) : "template/slice.tcl"}]
 set out [expr {[info exists env(GUSSET_OUT)] ? $env(GUSSET_OUT) : "build"}]
 set source [expr {[info exists env(GUSSET_SOURCE)] ? $env(GUSSET_SOURCE) : "cells"}]
+# views written after each layout; "" for the layout alone
+set views [expr {[info exists env(GUSSET_VIEWS)] ? $env(GUSSET_VIEWS) : "lef verilog"}]
 
 set status 0
 if {[catch {
@@ -15,9 +17,13 @@ if {[catch {
     foreach cell $cells {
         puts "gusset: synthesising $cell"
         gusset synth $cell [file join $source $cell.spice] -template $template -out $out
-        gusset views $cell -lef -verilog -netlist [file join $source $cell.spice] -out $out
+        if {[llength $views]} {
+            gusset views $cell {*}[lmap view $views {string cat - $view}] -netlist [file join $source $cell.spice] -out $out
+        }
     }
-    gusset views -site -template $template -out $out
+    if {[llength $views]} {
+        gusset views -site -template $template -out $out
+    }
 } message]} {
     puts stderr "gusset: $message"
     set status 1

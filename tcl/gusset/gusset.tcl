@@ -5,13 +5,19 @@ package provide gusset 0.1
 namespace eval ::gusset {
     variable home [file dirname [file normalize [info script]]]
     variable flow [file join [file dirname [file dirname $home]] flow]
+    variable characterise [file join [file dirname [file dirname $home]] characterise]
 }
 
-foreach part {rules template netlist stage verilog euler route clock synth chain views tile floorplan schematic} {
+foreach part {rules template netlist stage verilog euler route clock synth chain views tile floorplan schematic
+        liberty libview} {
     set path [file join $::gusset::home $part.tcl]
     if {[file exists $path]} {
         source $path
     }
+}
+# the characteriser behind gusset views -lib
+foreach part {logic pool deck grid arcs constraints pins characterise liberty} {
+    source [file join $::gusset::characterise $part.tcl]
 }
 
 # dispatch subcommands

@@ -1,0 +1,4 @@
+kind = "cells"
+
+[library]
+cells = ["gs_mux2_x1"]

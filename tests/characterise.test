@@ -1,0 +1,374 @@
+# characteriser unit tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases characterise]
+set out [file join $root build test characterise]
+lappend auto_path [file join $root tcl]
+package require gusset
+gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
+testConstraint ngspice [llength [auto_execok ngspice]]
+
+# helpers
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {return $message}
+    return "no error"
+}
+
+# Table of a Tcl expression BODY over NETS, first net most significant.
+proc truth {nets body} {
+    lmap vector [::gusset::char::vectors $nets] {
+        dict with vector {}
+        expr "($body) ? 1 : 0"
+    }
+}
+
+# Value of a Liberty expression (& | ! and parentheses) at a dict of levels.
+proc evaluate {expression values} {
+    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]} script
+    return [expr "([subst $script]) ? 1 : 0"]
+}
+
+# Vectors at which EXPRESSION differs from TABLE; empty where it matches.
+proc misses {expression table nets} {
+    set code -1
+    lmap vector [::gusset::char::vectors $nets] {
+        incr code
+        expr {[evaluate $expression $vector] == [lindex $table $code] ? [continue] : $vector}
+    }
+}
+
+# read the five cells once
+foreach {key name} {register gs_dfftspc_r_x1 nlatch gs_nlatch_nand2_x1 platch gs_platch_nor2_x1 \
+        mux gs_mux2_x1 xor gs_xor2_x1} {
+    puts "reading $name"
+    set $key [::gusset::char::read_cell [::gusset::netlist_read [file join $root cells $name.spice]]]
+}
+
+# cell kinds and functions
+
+test characterise-1.1 {the register takes D on the rising edge of CLK} -body {
+    list [dict get $register kind] [dict get $register edge] [dict get $register clock] \
+        [dict get $register data] [dict get $register outputs] \
+        [expr {[dict get $register fn,Q] eq [truth D {$D}]}] \
+        [::gusset::char::expression [dict get $register fn,Q] D]
+} -result {register 1 CLK D Q 1 D}
+
+test characterise-1.2 {the n-latch is open at CLK high, holds statically and passes A NAND B} -body {
+    set fn [dict get $nlatch fn,Q]
+    list [dict filter $nlatch key kind enable static_hold clock data] \
+        [expr {$fn eq [truth {A B} {!($A && $B)}]}] [misses [::gusset::char::expression $fn {A B}] $fn {A B}]
+} -result {{clock CLK data {A B} enable 1 kind latch static_hold 1} 1 {}}
+
+test characterise-1.3 {the n-latch presets Q wherever A or B is low, and never clears} -body {
+    list [expr {[dict get $nlatch preset,Q] eq [truth {A B} {!$A || !$B}]}] [dict get $nlatch clear,Q]
+} -result {1 {0 0 0 0}}
+
+test characterise-1.4 {the p-latch is open at CLK low, holds statically and passes A NOR B} -body {
+    set fn [dict get $platch fn,Q]
+    list [dict filter $platch key kind enable static_hold clock data] \
+        [expr {$fn eq [truth {A B} {!($A || $B)}]}] [misses [::gusset::char::expression $fn {A B}] $fn {A B}]
+} -result {{clock CLK data {A B} enable 0 kind latch static_hold 1} 1 {}}
+
+test characterise-1.5 {the p-latch clears Q wherever A or B is high, and never presets} -body {
+    list [expr {[dict get $platch clear,Q] eq [truth {A B} {$A || $B}]}] [dict get $platch preset,Q]
+} -result {1 {0 0 0 0}}
+
+test characterise-1.6 {the mux is combinational, Y = S ? A1 : A0} -body {
+    set fn [dict get $mux fn,Y]
+    list [dict get $mux kind] [dict get $mux clock] [dict get $mux data] \
+        [expr {$fn eq [truth {A0 A1 S} {$S ? $A1 : $A0}]}] [::gusset::char::expression $fn {A0 A1 S}]
+} -result {combinational {} {A0 A1 S} 1 (A1&S)|(A0&!S)}
+
+test characterise-1.7 {the xor is combinational, Y = A ^ B} -body {
+    set fn [dict get $xor fn,Y]
+    list [dict get $xor kind] [expr {$fn eq [truth {A B} {$A ^ $B}]}] \
+        [misses [::gusset::char::expression $fn {A B}] $fn {A B}]
+} -result {combinational 1 {}}
+
+# expressions of truth tables
+
+test characterise-2.1 {tables of all zeros and all ones are the constants} -body {
+    list [::gusset::char::expression {0 0 0 0} {A B}] [::gusset::char::expression {1 1 1 1 1 1 1 1} {A B C}]
+} -result {0 1}
+
+test characterise-2.2 {a table that follows one input is that literal} -body {
+    set table [truth {A B C} {$B}]
+    list [::gusset::char::expression $table {A B C}] [::gusset::char::expression [truth {A B} {!$A}] {A B}]
+} -result {B !A}
+
+test characterise-2.3 {the XOR of two inputs evaluates to its table} -body {
+    set table [truth {A B} {$A ^ $B}]
+    misses [::gusset::char::expression $table {A B}] $table {A B}
+} -result {}
+
+test characterise-2.4 {the 3-input majority evaluates to its table} -body {
+    set table [truth {A B C} {$A + $B + $C >= 2}]
+    set expression [::gusset::char::expression $table {A B C}]
+    list [misses $expression $table {A B C}] [llength [split $expression |]]
+} -result {{} 3}
+
+test characterise-2.5 {each of the 16 functions of two inputs evaluates to its table} -body {
+    set wrong {}
+    for {set code 0} {$code < 16} {incr code} {
+        set table [lmap bit {3 2 1 0} {expr {($code >> $bit) & 1}}]
+        set expression [::gusset::char::expression $table {P Q}]
+        if {[llength [misses $expression $table {P Q}]]} {lappend wrong $table $expression}
+    }
+    set wrong
+} -result {}
+
+# arcs and their senses
+
+test characterise-3.1 {xor: A is positive with B low and negative with B high} -body {
+    ::gusset::char::pin_arcs [dict get $xor fn,Y] {A B} A
+} -result {{B 0} positive {B 1} negative}
+
+test characterise-3.2 {xor: B is positive with A low and negative with A high} -body {
+    ::gusset::char::pin_arcs [dict get $xor fn,Y] {A B} B
+} -result {{A 0} positive {A 1} negative}
+
+test characterise-3.3 {mux: S moves Y only where A0 and A1 differ} -body {
+    ::gusset::char::pin_arcs [dict get $mux fn,Y] {A0 A1 S} S
+} -result {{A0 0 A1 1} positive {A0 1 A1 0} negative}
+
+test characterise-3.4 {when conditions only where an input has both senses} -body {
+    list [::gusset::char::arc_when $xor A Y positive] [::gusset::char::arc_when $xor A Y negative] \
+        [::gusset::char::arc_when $mux A0 Y positive]
+} -result {!B B {}}
+
+test characterise-3.5 {the n-latch's preset arcs: each input falling with the other high} -body {
+    ::gusset::char::force_arcs $nlatch
+} -result {{A Q 0 1 {B 1}} {B Q 0 1 {A 1}}}
+
+# worst of several arc tables
+
+set fast {cell_rise {{0.1 0.4} {0.5 0.2}} rise_transition {{0.3 0.1} {0.2 0.6}} rise_power {{1.0 2.0} {3.0 4.0}}}
+set slow {cell_rise {{0.3 0.2} {0.1 0.6}} rise_transition {{0.1 0.5} {0.4 0.2}} rise_power {{3.0 4.0} {1.0 2.0}}}
+set worst {cell_rise {{0.3 0.4} {0.5 0.6}} rise_transition {{0.3 0.5} {0.4 0.6}} rise_power {{2.0 3.0} {2.0 3.0}}}
+
+test characterise-4.1 {table_worst takes the greatest delay and slew and the mean energy} -body {
+    ::gusset::char::table_worst [list $fast $slow]
+} -result $worst
+
+test characterise-4.2 {table_worst does not depend on the order of the tables} -body {
+    ::gusset::char::table_worst [list $slow $fast]
+} -result $worst
+
+# output levels from leakage states
+
+set low1 {!A 1.0 {Y 0.02} {Y 1}}
+set low2 {A 1.0 {Y 0.05} {Y 1}}
+set high1 {!B 1.0 {Y 1.15} {Y 1}}
+set high2 {B 1.0 {Y 1.19} {Y 1}}
+
+test characterise-5.1 {output_levels gives the highest low and the lowest high} -body {
+    ::gusset::output_levels [list $low1 $low2 $high1 $high2] Y 1.2
+} -result {0.05 1.15}
+
+test characterise-5.2 {output_levels in the reverse order} -body {
+    ::gusset::output_levels [list $high2 $high1 $low2 $low1] Y 1.2
+} -result {0.05 1.15}
+
+test characterise-5.3 {output_levels skips the states where Y floats} -body {
+    ::gusset::output_levels [list $low1 {C 1.0 {Y 0.4} {Y 0}} $high2 {D 1.0 {Y 0.7} {Y 0}} $high1] Y 1.2
+} -result {0.02 1.15}
+
+test characterise-5.4 {output_levels with no high level is an error} -body {
+    failure {::gusset::output_levels [list $low1 $low2] Y 1.2}
+} -result {gusset views: Y is not seen at both levels in the leakage run}
+
+test characterise-5.5 {steady_levels gives the levels of each output} -body {
+    ::gusset::char::steady_levels {outputs Y} [list $high1 $low1] 1.2
+} -result {Y {0.02 1.15}}
+
+# supply energy
+
+test characterise-6.1 {supply_energy by hand: 1.2 V x (2 fC - 1 uA x 1 ns)} -body {
+    set values {p_ed -2e-15 p_en 0 p_ld -1e-6 p_ln 0}
+    set energy [::gusset::char::supply_energy $values p 1.2 1e-9]
+    set expected [expr {1.2 * (2e-15 - 1e-6 * 1e-9)}]
+    expr {abs($energy - $expected) <= 1e-6 * abs($expected)}
+} -result 1
+
+# corners
+
+test characterise-7.1 {corners_read gives tt and ss from the limits file} -body {
+    ::gusset::corners_read [file join $root signoff gusset.limits.toml]
+} -result {{name tt process tt vdd 1.2 temp 25} {name ss process ss vdd 1.08 temp 125}}
+
+test characterise-7.2 {corners_read: a missing file} -body {
+    failure {::gusset::corners_read [file join $cases corners_missing.toml]}
+} -result "gusset: corner file [file join $cases corners_missing.toml] is missing"
+
+test characterise-7.3 {corners_read: a line that is no key = value} -body {
+    failure {::gusset::corners_read [file join $cases corners_garbled.toml]}
+} -result "[file join $cases corners_garbled.toml]:4: cannot read \"vdd 1.2\""
+
+test characterise-7.4 {corners_read: vdd that is no number} -body {
+    failure {::gusset::corners_read [file join $cases corners_vdd_word.toml]}
+} -result "[file join $cases corners_vdd_word.toml]:3: vdd = \"high\" is no number"
+
+test characterise-7.5 {corners_read: vdd of 0} -body {
+    failure {::gusset::corners_read [file join $cases corners_vdd_zero.toml]}
+} -result "[file join $cases corners_vdd_zero.toml]:1: vdd = 0 is not above 0"
+
+test characterise-7.6 {corners_read: a process that is no corner of the kit} -body {
+    failure {::gusset::corners_read [file join $cases corners_nokit.toml]}
+} -result "[file join $cases corners_nokit.toml]:1: process = \"nokit\" is none of tt, ss, ff, sf, fs"
+
+test characterise-7.7 {corners_read: the second corner has no temp} -body {
+    failure {::gusset::corners_read [file join $cases corners_no_temp.toml]}
+} -result "[file join $cases corners_no_temp.toml]:7: a \[\[corner\]\] without temp"
+
+test characterise-7.8 {corners_read: a file with no corner} -body {
+    failure {::gusset::corners_read [file join $cases corners_none.toml]}
+} -result "gusset: [file join $cases corners_none.toml] states no \[\[corner\]\]"
+
+# Liberty reading
+
+set rise_lib [file join $cases case_rise.lib]
+set fall_lib [file join $cases case_fall.lib]
+
+proc pin_group {library name} {
+    foreach pin [::gusset::liberty_groups [::gusset::liberty_cell $library gs_case_ff] pin] {
+        if {[dict get $pin name] eq $name} {return $pin}
+    }
+}
+
+test characterise-8.1 {liberty_read: the delay table with its line joins} -body {
+    set library [::gusset::liberty_read $rise_lib]
+    set timing [lindex [::gusset::liberty_groups [pin_group $library Q] timing] 0]
+    set table [lindex [dict get $timing groups] 0]
+    list [dict get $library name] [dict get $timing attrs timing_type] [dict get $table type] \
+        [dict get $table attrs index_2] [::gusset::liberty_values $rise_lib $table]
+} -result {case_lib rising_edge cell_rise {{0.001, 0.004, 0.016}} {{0.101 0.102 0.103} {0.201 0.202 0.203} {0.301 0.302 0.303}}}
+
+test characterise-8.2 {liberty_read: the setup and hold groups of D} -body {
+    set library [::gusset::liberty_read $rise_lib]
+    lmap timing [::gusset::liberty_groups [pin_group $library D] timing] {
+        list [dict get $timing attrs timing_type] [lmap table [dict get $timing groups] {
+            list [dict get $table type] [::gusset::liberty_values $rise_lib $table]
+        }]
+    }
+} -result {{setup_rising {{rise_constraint {{0.048 0.071} {0.052 0.093}}} {fall_constraint {{0.036 0.081} {0.062 0.103}}}}} {hold_rising {{rise_constraint {{-0.007 0.011} {-0.032 0.013}}} {fall_constraint {{-0.019 0.021} {-0.042 0.023}}}}}}
+
+test characterise-8.3 {liberty_read: a comment that never ends} -body {
+    failure {::gusset::liberty_read [file join $cases bad_comment.lib]}
+} -result "[file join $cases bad_comment.lib]:3: a comment that never ends"
+
+test characterise-8.4 {liberty_read: a string that never ends} -body {
+    failure {::gusset::liberty_read [file join $cases bad_string.lib]}
+} -result "[file join $cases bad_string.lib]:7: a string that never ends"
+
+test characterise-8.5 {liberty_read: a file that does not start with library names file and line} -body {
+    failure {::gusset::liberty_read [file join $cases bad_start.lib]}
+} -match glob -result "[file join $cases bad_start.lib]:\[0-9\]*: *library*"
+
+test characterise-8.6 {liberty_values: a table entry that is no number names file and line} -body {
+    set path [file join $cases bad_value.lib]
+    set pin [lindex [::gusset::liberty_groups [::gusset::liberty_cell [::gusset::liberty_read $path] gs_case_ff] pin] 0]
+    set table [lindex [dict get [lindex [::gusset::liberty_groups $pin timing] 0] groups] 0]
+    failure {::gusset::liberty_values $path $table}
+} -match glob -result "[file join $cases bad_value.lib]:\[0-9\]*: *\"fast\"*"
+
+test characterise-8.7 {Liberty text from lib_table reads back} -setup {
+    file mkdir $out
+} -body {
+    set path [file join $out table.lib]
+    set lines [::gusset::char::lib_table 2 cell_fall delay_template {0.01 0.05} {0.001 0.004} {{0.1234567 2e-05} {1 0.25}}]
+    set channel [open $path w]
+    puts $channel "library (t) \{\n[join $lines \n]\n\}"
+    close $channel
+    ::gusset::liberty_values $path [lindex [dict get [::gusset::liberty_read $path] groups] 0]
+} -result {{0.12346 0.0000200} {1 0.25}}
+
+# specify blocks from Liberty
+
+test characterise-9.1 {specify_entry: the centre of a 3x3 table and the first entry of a 2x2} -body {
+    set library [::gusset::liberty_read $rise_lib]
+    set delay [lindex [dict get [lindex [::gusset::liberty_groups [pin_group $library Q] timing] 0] groups] 0]
+    set setup [lindex [dict get [lindex [::gusset::liberty_groups [pin_group $library D] timing] 0] groups] 0]
+    list [::gusset::specify_entry $rise_lib $delay] [::gusset::specify_entry $rise_lib $setup]
+} -result {0.202 0.048}
+
+set specify {{} {  specify} {    (posedge CLK => (Q : D)) = (0.202, 0.202);} {    $setuphold(posedge CLK, D, 0.048, -0.007);} {  endspecify}}
+
+test characterise-9.2 {specify_lines: the greater constraint in rise} -body {
+    ::gusset::specify_lines gs_case_ff $rise_lib Q
+} -result [list $rise_lib {} {*}$specify]
+
+test characterise-9.3 {specify_lines: the greater constraint in fall} -body {
+    ::gusset::specify_lines gs_case_ff $fall_lib Q
+} -result [list $fall_lib {} {*}$specify]
+
+test characterise-9.4 {specify_lines: a cell that the file does not hold, and a missing file} -body {
+    list [::gusset::specify_lines gs_other $rise_lib Q] [::gusset::specify_lines gs_case_ff [file join $cases missing.lib] Q]
+} -result [list [list {} "$rise_lib has no cell gs_other"] [list {} "[file join $cases missing.lib] does not exist yet"]]
+
+test characterise-10.1 {specify_expression: Liberty operators become Verilog ones} -body {
+    lmap text {{A B} A+B !A*B {(A B)+!C}} {::gusset::specify_expression $text}
+} -result {{A & B} A|B !A&B {(A & B)|!C}}
+
+# ngspice runs and their values
+
+set saved_workers [expr {[info exists env(GUSSET_WORKERS)] ? $env(GUSSET_WORKERS) : ""}]
+set env(GUSSET_WORKERS) 1
+set good "* good\nv1 1 0 1\nr1 1 0 2k\n.control\nop\nlet cur = -i(v1)\nprint cur\nquit\n.endc\n.end\n"
+set bad "* bad\nv1 1 0 1\nqbad 1 2 3 nomodel\n.op\n.end\n"
+
+test characterise-11.1 {workers follows GUSSET_WORKERS and rejects 0 and x} -body {
+    set seen [list [::gusset::char::workers]]
+    foreach count {0 x} {
+        set env(GUSSET_WORKERS) $count
+        lappend seen [failure ::gusset::char::workers]
+    }
+    set seen
+} -cleanup {
+    set env(GUSSET_WORKERS) 1
+} -result {1 {characterise: GUSSET_WORKERS is "0", not a whole number of 1 or more} {characterise: GUSSET_WORKERS is "x", not a whole number of 1 or more}}
+
+test characterise-11.2 {pool_run: a deck that runs gives its log} -constraints ngspice -body {
+    set logs [::gusset::char::pool_run [list [dict create name good folder [file join $out good] deck $good]]]
+    list [dict keys $logs] [::gusset::char::values [dict get $logs good] cur good]
+} -result {good {cur 5.000000e-04}}
+
+test characterise-11.3 {pool_run: a deck that ngspice rejects is an error naming the run} -constraints ngspice -body {
+    failure {::gusset::char::pool_run [list [dict create name good folder [file join $out good] deck $good] \
+        [dict create name bad folder [file join $out bad] deck $bad]]}
+} -match glob -result "characterise: 1 of 2 ngspice runs failed:\nbad ([file join $out bad]): *"
+
+test characterise-11.4 {values: a name that the run did not print} -body {
+    failure {::gusset::char::values "lk = 1.5e-09\n" {lk o_y} leakage0}
+} -result {characterise: run leakage0 printed no value for o_y}
+
+test characterise-11.5 {values: a value that is no number} -body {
+    failure {::gusset::char::values "lk = 0.000000e+00,1.000000e+00\n" lk leakage0}
+} -result {characterise: run leakage0 printed lk = "0.000000e+00,1.000000e+00", not a number}
+
+test characterise-11.6 {values: an infinite value as ngspice prints it is no number} -body {
+    failure {::gusset::char::values "lk = -inf\n" lk leakage0}
+} -result {characterise: run leakage0 printed lk = "-inf", not a number}
+
+if {$saved_workers eq ""} {unset env(GUSSET_WORKERS)} else {set env(GUSSET_WORKERS) $saved_workers}
+
+# cell area
+
+test characterise-12.1 {lef_area is the width times the height of SIZE} -body {
+    set path [file join $root lef gs_mux2_x1.lef]
+    set channel [open $path]
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [read $channel] -> width height
+    close $channel
+    expr {[::gusset::lef_area $path gs_mux2_x1] == $width * $height}
+} -result 1
+
+test characterise-12.2 {lef_area: a missing file} -body {
+    failure {::gusset::lef_area [file join $cases gs_other.lef] gs_other}
+} -result "gusset views: [file join $cases gs_other.lef] is missing (gusset views gs_other -lef writes it)"
+
+cleanupTests
