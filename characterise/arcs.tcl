@@ -141,7 +141,9 @@ proc ::gusset::char::arc_measures {ctx timeline k} {
         lappend lines "meas tran s_${key}_$k trig v($o) val=$a $out_dir=1 td=$td targ v($o) val=$b $out_dir=1 td=$td"
         set end [num [expr {$start + $window - 0.05e-9}]]
         set quiet [num [expr {$start + $window - 0.3e-9}]]
-        lappend lines {*}[supply_measures p_${key}_$k $td $end $quiet $end]
+        set b0 [num [expr {$start - 0.25e-9}]]
+        set b1 [num [expr {$start - 0.02e-9}]]
+        lappend lines {*}[supply_measures p_${key}_$k $td $end $b0 $b1 $quiet $end]
     }
     return $lines
 }
@@ -206,7 +208,8 @@ proc ::gusset::char::arc_tables {ctx job text} {
                 if {$slew_out <= 0} {
                     error "characterise: run [dict get $job name] gives a slew of $slew_out s at slew $slew ns, load $load pF"
                 }
-                set energy [supply_energy $values p_${key}_$k $vdd $window]
+                set before [expr {[ramp $slew] / 2}]
+                set energy [supply_energy $values p_${key}_$k $vdd $before [expr {$window - $before}]]
                 if {$out_dir eq "rise"} {
                     set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
                 }

@@ -48,12 +48,12 @@ proc ::gusset::char::force_arcs {info} {
     return $out
 }
 
-# Old and new data vectors for an edge or pulse: NEW sets the output high and
-# OLD differs from it in one pin and sets it low. For a latch, only moves that
+# Old and new data vectors for an edge or pulse: NEW sets the output O (the
+# first by default) high and OLD differs from it in one pin and sets it low. For a latch, only moves that
 # the latch holds through at its hold level are taken.
-proc ::gusset::char::old_new {info} {
+proc ::gusset::char::old_new {info {o ""}} {
     set data [dict get $info data]
-    set o [lindex [dict get $info outputs] 0]
+    if {$o eq ""} {set o [lindex [dict get $info outputs] 0]}
     set fn [dict get $info fn,$o]
     foreach want {1 0} {
         foreach new [vectors $data] {
@@ -61,20 +61,20 @@ proc ::gusset::char::old_new {info} {
             foreach pin $data {
                 set old [dict merge $new [dict create $pin [expr {![dict get $new $pin]}]]]
                 if {[table_at $fn $data $old] == $want} continue
-                if {[dict get $info kind] eq "latch" && ![holds_move $info $old $new]} continue
+                if {[dict get $info kind] eq "latch" && ![holds_move $info $old $new $o]} continue
                 return [list $old $new]
             }
         }
     }
-    error "characterise: no data move sets [lindex [dict get $info outputs] 0] through the clock"
+    error "characterise: no data move sets $o through the clock"
 }
 
 # Whether a latch that holds the output of OLD keeps it while the data move to NEW.
-proc ::gusset::char::holds_move {info old new} {
+proc ::gusset::char::holds_move {info old new {o ""}} {
     set stages [dict get $info stages]
     set clock [dict get $info clock]
     set enable [dict get $info enable]
-    set o [lindex [dict get $info outputs] 0]
+    if {$o eq ""} {set o [lindex [dict get $info outputs] 0]}
     set state [start_state $stages 0]
     set state [settle $stages [dict merge $old [dict create $clock $enable]] $state]
     set state [settle $stages [dict merge $old [dict create $clock [expr {!$enable}]]] $state]
@@ -91,12 +91,13 @@ proc ::gusset::char::plan {ctx folder} {
     set n 0
     # delay arcs: the clock's edge, then the data pins of a latch or gate
     if {[dict get $info kind] ne "combinational"} {
-        lassign [old_new $info] old new
-        set arc [dict create type edge pin [dict get $info clock] out [lindex [dict get $info outputs] 0] \
-            old $old new $new sense non_unate]
-        set job [arc_job $ctx $arc $corner.arc$n]
-        lappend jobs [dict merge $job [dict create kind arc group $n]]
-        incr n
+        foreach o [dict get $info outputs] {
+            lassign [old_new $info $o] old new
+            set arc [dict create type edge pin [dict get $info clock] out $o old $old new $new sense non_unate]
+            set job [arc_job $ctx $arc $corner.arc$n]
+            lappend jobs [dict merge $job [dict create kind arc group $n]]
+            incr n
+        }
     }
     if {[dict get $info kind] ne "register"} {
         foreach entry [data_arcs $info] {
@@ -261,6 +262,7 @@ proc ::gusset::char::assemble {ctx jobs logs} {
     set pulse [dict create]
     set pins [dict create]
     set leakage {}
+    set floors {}
     foreach job $jobs {
         set text [dict get $logs [dict get $job name]]
         switch -- [dict get $job kind] {
@@ -269,10 +271,15 @@ proc ::gusset::char::assemble {ctx jobs logs} {
                     [list [dict get $job arc] [arc_tables $ctx $job $text] [dict get $job loads]]
             }
             constraint {
+                # side states and outputs of one pin and check keep their worst
                 set key [list [dict get $job pin] [dict get $job check]]
-                dict set checks $key [dict get $job to] [bisection_values $job $text]
+                set found [bisection_values $job $text floors]
+                if {[dict exists $checks $key [dict get $job to]]} {
+                    set found [lmap a $found b [dict get $checks $key [dict get $job to]] {expr {max($a, $b)}}]
+                }
+                dict set checks $key [dict get $job to] $found
             }
-            pulse {dict set pulse [dict get $job level] [bisection_values $job $text]}
+            pulse {dict set pulse [dict get $job level] [bisection_values $job $text floors]}
             pin {dict set pins [dict get $job pin] [pin_results $ctx $job $text]}
             leakage {lappend leakage [leakage_result $ctx $job $text]}
         }
@@ -325,7 +332,7 @@ proc ::gusset::char::assemble {ctx jobs logs} {
         lappend check_list [dict create pin $pin type $type rise $rise fall $fall]
     }
     return [dict create info $info timing $timing checks $check_list pulse $pulse pins $pins \
-        leakage $leakage corner [dict get $ctx corner]]
+        leakage $leakage corner [dict get $ctx corner] floors $floors]
 }
 
 # Pointwise worst of several arc tables over side states: the greatest delay

@@ -244,9 +244,12 @@ proc ::gusset::char::pulse_job {ctx level old new name} {
 }
 
 # Values of a bisection run: a list of constraints in ns (one a grid point).
-# A bracket whose upper end fails is an error; where the lower end passes the
-# constraint is the lower end, which the grid's limits take as found.
-proc ::gusset::char::bisection_values {job text} {
+# A bracket whose upper end fails is an error. Where the lower end passes, the
+# constraint is the lower end, the least that the bench can try (a pulse as
+# short as its own ramps), and the grid points where that happened are kept
+# in the job's caller through FLOORS.
+proc ::gusset::char::bisection_values {job text {floorsVar ""}} {
+    if {$floorsVar ne ""} {upvar 1 $floorsVar floors}
     set values [values $text [dict get $job keys] [dict get $job name]]
     set out {}
     set k 0
@@ -254,6 +257,7 @@ proc ::gusset::char::bisection_values {job text} {
         if {[dict get $values cp_$k] != 1} {
             error "characterise: run [dict get $job name], point $k: the cell fails even at the widest margin"
         }
+        if {[dict get $values cf_$k] == 1} {lappend floors "[dict get $job name] point $k"}
         lappend out [expr {[dict get $values c_$k] * 1e9}]
         incr k
     }

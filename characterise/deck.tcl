@@ -81,23 +81,31 @@ proc ::gusset::char::deck {ctx title params lines control {options ""}} {
 }
 
 # Energy that the supplies at VDD deliver between T0 and T1, and their mean
-# current in the window W0..W1: measure lines for key K.
-proc ::gusset::char::supply_measures {key t0 t1 w0 w1} {
+# current before the edge (B0..B1) and after it (W0..W1): measure lines for
+# key K.
+proc ::gusset::char::supply_measures {key t0 t1 b0 b1 w0 w1} {
     return [list \
         "meas tran ${key}_ed integ i(vvdd) from=$t0 to=$t1" \
         "meas tran ${key}_en integ i(vvnw) from=$t0 to=$t1" \
+        "meas tran ${key}_bd avg i(vvdd) from=$b0 to=$b1" \
+        "meas tran ${key}_bn avg i(vvnw) from=$b0 to=$b1" \
         "meas tran ${key}_ld avg i(vvdd) from=$w0 to=$w1" \
         "meas tran ${key}_ln avg i(vvnw) from=$w0 to=$w1"]
 }
 
 proc ::gusset::char::supply_keys {key} {
-    return [list ${key}_ed ${key}_en ${key}_ld ${key}_ln]
+    return [list ${key}_ed ${key}_en ${key}_bd ${key}_bn ${key}_ld ${key}_ln]
 }
 
-# Energy (J) from the supplies less the static current's share, from the
-# values of supply_measures: the window lasts T1 - T0.
-proc ::gusset::char::supply_energy {values key vdd length} {
+# Energy (J) from the supplies less the static current, from the values of
+# supply_measures: the state before the edge draws its current until the
+# input's middle (BEFORE s into the window), the state after for the rest
+# (AFTER s). A ratioed latch draws tens of microamps in one state and none in
+# the other, so one current for the whole window would move energy between
+# the rise and the fall.
+proc ::gusset::char::supply_energy {values key vdd before after} {
     set charge [expr {-([dict get $values ${key}_ed] + [dict get $values ${key}_en])}]
-    set static [expr {-([dict get $values ${key}_ld] + [dict get $values ${key}_ln])}]
-    return [expr {$vdd * ($charge - $static * $length)}]
+    set first [expr {-([dict get $values ${key}_bd] + [dict get $values ${key}_bn])}]
+    set second [expr {-([dict get $values ${key}_ld] + [dict get $values ${key}_ln])}]
+    return [expr {$vdd * ($charge - $first * $before - $second * $after)}]
 }

@@ -7,9 +7,7 @@
 namespace eval ::gusset::char {}
 
 proc ::gusset::char::lib_num {value} {
-    set text [format %.5g $value]
-    if {[string match *e* $text]} {set text [format %.7f $value]}
-    return $text
+    return [format %.6g $value]
 }
 
 proc ::gusset::char::lib_list {values} {
@@ -110,9 +108,10 @@ proc ::gusset::char::lib_header {library corner command} {
 proc ::gusset::char::lib_cell {cell result area} {
     set info [dict get $result info]
     set lines [list "  cell ($cell) \{" "    area : [lib_num $area];"]
-    set powers [lmap entry [dict get $result leakage] {lindex $entry 1}]
+    set kept [lmap entry [dict get $result leakage] {expr {[leakage_kept $entry] ? $entry : [continue]}}]
+    set powers [lmap entry $kept {lindex $entry 1}]
     lappend lines "    cell_leakage_power : [lib_num [mean $powers]];"
-    foreach entry [dict get $result leakage] {
+    foreach entry $kept {
         lassign $entry when power
         lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [lib_num $power];" "    \}"
     }
@@ -128,6 +127,21 @@ proc ::gusset::char::lib_cell {cell result area} {
     foreach out [dict get $info outputs] {lappend lines {*}[lib_output $result $out]}
     lappend lines "  \}"
     return $lines
+}
+
+# Whether a leakage state's operating point kept its outputs at the levels
+# that the state names. A dynamic node that the point lets float to the middle
+# draws a crowbar current that no held state draws, so such a state is left
+# out of the Liberty.
+proc ::gusset::char::leakage_kept {entry} {
+    lassign $entry when power volts driven stated vdd
+    if {$stated eq ""} {return 1}
+    dict for {out level} $stated {
+        set volts_out [dict get $volts $out]
+        if {$level && $volts_out < 0.9 * $vdd} {return 0}
+        if {!$level && $volts_out > 0.1 * $vdd} {return 0}
+    }
+    return 1
 }
 
 # The ff or latch group, and each output's function.
@@ -158,11 +172,17 @@ proc ::gusset::char::lib_state {info} {
     return {}
 }
 
+# An output's function: of the inputs, or the state (IQ) or its inverse (IQN)
+# where the state group holds the first output.
 proc ::gusset::char::lib_function {info out} {
     if {[dict get $info kind] eq "combinational"} {
         return [expression [dict get $info fn,$out] [dict get $info data]]
     }
-    return IQ
+    set first [dict get $info fn,[lindex [dict get $info outputs] 0]]
+    set mine [dict get $info fn,$out]
+    if {$mine eq $first} {return IQ}
+    if {$mine eq [lmap level $first {expr {!$level}}]} {return IQN}
+    error "characterise: $out is neither the state of [lindex [dict get $info outputs] 0] nor its inverse"
 }
 
 # An input pin: capacitance, its own energy, constraints and pulse widths.
@@ -213,6 +233,31 @@ proc ::gusset::char::lib_input {result pin} {
     return $lines
 }
 
+# The greatest load of OUT at which no transition table exceeds the greatest
+# input slew, so that a driven gate stays inside its own tables.
+proc ::gusset::char::max_load {result out loads} {
+    variable slews
+    set limit [lindex $slews end]
+    set best [lindex $loads 0]
+    set column 0
+    foreach load $loads {
+        set within 1
+        foreach timing [dict get $result timing] {
+            if {[dict get $timing out] ne $out} continue
+            foreach name {rise_transition fall_transition} {
+                if {![dict exists $timing tables $name]} continue
+                foreach row [dict get $timing tables $name] {
+                    if {[lindex $row $column] > $limit} {set within 0}
+                }
+            }
+        }
+        if {!$within} break
+        set best $load
+        incr column
+    }
+    return $best
+}
+
 # An output pin: function, delay and slew tables, and switching energy.
 proc ::gusset::char::lib_output {result out} {
     variable slews
@@ -222,7 +267,7 @@ proc ::gusset::char::lib_output {result out} {
     set lines [list "    pin ($out) \{" "      direction : output;" \
         "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
         "      function : \"[lib_function $info $out]\";" \
-        "      max_capacitance : [lib_num [lindex $loads end]];" \
+        "      max_capacitance : [lib_num [max_load $result $out $loads]];" \
         "      min_capacitance : [lib_num [lindex $loads 0]];"]
     foreach timing [dict get $result timing] {
         if {[dict get $timing out] ne $out} continue

@@ -59,7 +59,9 @@ proc ::gusset::char::pin_job {ctx pin name} {
                 set quiet [num [expr {$start + $step - 0.3e-9}]]
                 set key ${k}_$e
                 append control "meas tran q_$key integ i(v$p) from=[num $start] to=$end\n"
-                append control [join [supply_measures p_$key [num $start] $end $quiet $end] \n] \n
+                set b0 [num [expr {$start - 0.25e-9}]]
+                set b1 [num [expr {$start - 0.02e-9}]]
+                append control [join [supply_measures p_$key [num $start] $end $b0 $b1 $quiet $end] \n] \n
                 lappend keys q_$key {*}[supply_keys p_$key]
                 foreach out [dict get $info outputs] {
                     set o [string tolower $out]
@@ -109,7 +111,9 @@ proc ::gusset::char::pin_results {ctx job text} {
                     if {$before != $after} {set moved 1}
                 }
                 if {!$moved} {
-                    dict lappend sums $dir [expr {[supply_energy $values p_$key $vdd $length] * 1e12}]
+                    set before [expr {[ramp $slew] / 2}]
+                    set energy [supply_energy $values p_$key $vdd $before [expr {$length - $before}]]
+                    dict lappend sums $dir [expr {$energy * 1e12}]
                 }
                 incr e
             }
@@ -225,9 +229,10 @@ print o_$o
     return [dict create name $name deck $deck keys $keys state $state]
 }
 
-# One leakage state: {when power_nW levels driven}, with the output levels of
-# the operating point (the stated level where the point keeps it, else the one
-# it found) and whether a network drives each output.
+# One leakage state: {when power_nW levels driven stated vdd}, with the output
+# levels of the operating point (the stated level where the point keeps it,
+# else the one it found), whether a network drives each output, and the
+# levels that the state names (empty for a combinational cell).
 proc ::gusset::char::leakage_result {ctx job text} {
     variable middle
     set values [values $text [dict get $job keys] [dict get $job name]]
@@ -241,5 +246,6 @@ proc ::gusset::char::leakage_result {ctx job text} {
         dict set volts $out $level
         if {[dict get $info kind] ne "combinational"} {dict set when $out [dict get $outs $out]}
     }
-    return [list [condition $when] [expr {[dict get $values lk] * 1e9}] $volts $driven]
+    set stated [expr {[dict get $info kind] eq "combinational" ? "" : $outs}]
+    return [list [condition $when] [expr {[dict get $values lk] * 1e9}] $volts $driven $stated $vdd]
 }

@@ -89,7 +89,15 @@ proc ::gusset::char::pool_read {channel name folder} {
         set handle [open $log]
         set text [read $handle]
         close $handle
-        if {[regexp -nocase -line {^.*(error|aborted|timestep too small|singular matrix|failed).*$} $text line]} {
+        set errors ""
+        set stderr [file join $folder ngspice.err]
+        if {[file readable $stderr]} {
+            set handle [open $stderr]
+            set errors [read $handle]
+            close $handle
+        }
+        set pattern {^\s*(Error\M|ERROR\M).*$|^.*(failed!|aborted|[Tt]imestep too small|singular matrix).*$}
+        if {[regexp -line $pattern $text line] || [regexp -line $pattern $errors line]} {
             set problem "ngspice said: [string trim $line]"
         }
     }

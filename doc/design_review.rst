@@ -6,7 +6,8 @@ reading of the plan, V1 to V11 in a review of the first synthesiser against the 
 in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
 X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
 review of that work, Z1 to Z5 in a trial of the drawn cells in OpenROAD, and K1 to K11 in a
-review of ``gusset tile`` and the routed block. The table
+review of ``gusset tile`` and the routed block, and L1 to L10 in a review of the characteriser.
+The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
 
@@ -480,3 +481,73 @@ test or run that covers it. A finding whose part is not built yet names the part
      - stale pass
      - The test fails on an extraction older than the GDS.
      - ``tests/coupling_routed.test``.
+   * - L1
+     - A dynamic cell's DC operating point loses the level of a floating output in some states
+       (the register's !D&!CLK&Q came out with Q near 0 V), and a floating inner node settles
+       between the rails (the register's D&CLK&Q draws 1.8 uW at tt).
+     - wrong figure
+     - States whose point loses a stated output level are left out of the Liberty and listed in
+       ``build/lib/CELL.txt``. The inner-node case stays, because signoff's arcs check judges
+       leakage by the same DC point; ``doc/characterise.md`` says what the figure means.
+     - signoff arcs leakage items at tt and ss; ``build/lib/CELL.txt`` of ``make lib``.
+   * - L2
+     - The energy of an edge took off the static current of the state after the edge for the
+       whole window, so a ratioed latch's energy moved between rise and fall with the input slew
+       (n-latch A to Q rise from 0.0028 to -0.017 pJ).
+     - wrong figure
+     - The state before the edge is taken off up to the input's middle, the state after from
+       there.
+     - ``tests/characterise.test`` characterise-6.1 and 6.2 (hand calculation, the two currents
+       not swapped); signoff arcs energy items.
+   * - L3
+     - OpenSTA leaves preset and clear arcs out unless ``sta_preset_clear_arcs_enabled`` is set,
+       and no Liberty check stops an n-latch input from falling while the latch holds.
+     - misleading
+     - ``doc/characterise.md`` says to set the variable and states the cell's rule. No check
+       is added.
+     - Listed as miss:characterise:latch-hold-rule.
+   * - L4
+     - At a clock slew of 0.3 ns every cell still works with a pulse as short as its ramps, so
+       the pulse-width table gives the bench's floor (0.5 ns).
+     - pessimistic figure
+     - The floor is kept, since no shorter full-swing pulse can be tried, and
+       ``build/lib/CELL.txt`` lists every such point.
+     - ``build/lib/CELL.txt`` of ``make lib``; signoff arcs pulse items.
+   * - L5
+     - ``max_capacitance`` was the greatest load of the grid (32 fF), where the latches' slews
+       reach 0.49 to 0.83 ns, beyond every table's slew range.
+     - misleading
+     - ``max_capacitance`` is the greatest load at which every transition table stays within
+       0.3 ns (16 fF for the latches).
+     - ``tests/characterise.test`` characterise-16.1 and 16.2.
+   * - L6
+     - For netlists from elsewhere: a second output of a register got no clock arc, and a
+       constraint measured twice for one pin kept the last result.
+     - wrong figure
+     - Every output gets its clock arc, with IQ or IQN as its function (an output that is
+       neither is refused), and repeated constraints keep the worst.
+     - ``tests/characterise.test`` characterise-15.1 (``dff_qqn.spice``).
+   * - L7
+     - Only the slowest side state's tables are published, so a hold analysis downstream sees
+       no shorter delay.
+     - optimistic hold downstream
+     - None: signoff's arcs check asks for the slowest side state that a ``when`` allows.
+     - None.
+   * - L8
+     - The setup and hold grid has two slews on each axis.
+     - coarse table
+     - None in this budget (five cells at two corners in under 6 minutes on 2 cores).
+     - signoff arcs checks one grid point.
+   * - L9
+     - ngspice's stderr was not read, and any line holding "error" failed a run, a cell name
+       too.
+     - missed failure
+     - Both logs are read, for lines that start with "Error" and for failed measures, aborts,
+       small time steps and singular matrices.
+     - ``tests/characterise.test`` characterise-11.3.
+   * - L10
+     - Figures under 1e-4 were printed with two or three digits, and a rebuild could miss the
+       1 % of signoff's rebuilt check.
+     - rebuilt fails
+     - Six significant digits, in exponent form where needed.
+     - ``tests/characterise.test`` characterise-8.7; signoff rebuilt.

@@ -11,7 +11,6 @@ set out [file join $root build test characterise]
 lappend auto_path [file join $root tcl]
 package require gusset
 gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
-testConstraint ngspice [llength [auto_execok ngspice]]
 
 # helpers
 
@@ -189,12 +188,19 @@ test characterise-5.5 {steady_levels gives the levels of each output} -body {
 
 # supply energy
 
-test characterise-6.1 {supply_energy by hand: 1.2 V x (2 fC - 1 uA x 1 ns)} -body {
-    set values {p_ed -2e-15 p_en 0 p_ld -1e-6 p_ln 0}
-    set energy [::gusset::char::supply_energy $values p 1.2 1e-9]
-    set expected [expr {1.2 * (2e-15 - 1e-6 * 1e-9)}]
+test characterise-6.1 {supply_energy by hand: 1.2 V x (2 fC - 1 uA x 0.2 ns - 3 uA x 0.8 ns)} -body {
+    set values {p_ed -2e-15 p_en 0 p_bd -1e-6 p_bn 0 p_ld -2e-6 p_ln -1e-6}
+    set energy [::gusset::char::supply_energy $values p 1.2 0.2e-9 0.8e-9]
+    set expected [expr {1.2 * (2e-15 - 1e-6 * 0.2e-9 - 3e-6 * 0.8e-9)}]
     expr {abs($energy - $expected) <= 1e-6 * abs($expected)}
 } -result 1
+
+test characterise-6.2 {supply_energy: the currents before and after the edge are not swapped} -body {
+    set values {p_ed -2e-15 p_en 0 p_bd -1e-6 p_bn 0 p_ld 0 p_ln 0}
+    set early [::gusset::char::supply_energy $values p 1.0 0.1e-9 0.9e-9]
+    set late [::gusset::char::supply_energy $values p 1.0 0.9e-9 0.1e-9]
+    list [format %.3g $early] [format %.3g $late]
+} -result {1.9e-15 1.1e-15}
 
 # corners
 
@@ -286,7 +292,7 @@ test characterise-8.7 {Liberty text from lib_table reads back} -setup {
     puts $channel "library (t) \{\n[join $lines \n]\n\}"
     close $channel
     ::gusset::liberty_values $path [lindex [dict get [::gusset::liberty_read $path] groups] 0]
-} -result {{0.12346 0.0000200} {1 0.25}}
+} -result {{0.123457 2e-05} {1 0.25}}
 
 # specify blocks from Liberty
 
@@ -333,12 +339,12 @@ test characterise-11.1 {workers follows GUSSET_WORKERS and rejects 0 and x} -bod
     set env(GUSSET_WORKERS) 1
 } -result {1 {characterise: GUSSET_WORKERS is "0", not a whole number of 1 or more} {characterise: GUSSET_WORKERS is "x", not a whole number of 1 or more}}
 
-test characterise-11.2 {pool_run: a deck that runs gives its log} -constraints ngspice -body {
+test characterise-11.2 {pool_run: a deck that runs gives its log} -body {
     set logs [::gusset::char::pool_run [list [dict create name good folder [file join $out good] deck $good]]]
     list [dict keys $logs] [::gusset::char::values [dict get $logs good] cur good]
 } -result {good {cur 5.000000e-04}}
 
-test characterise-11.3 {pool_run: a deck that ngspice rejects is an error naming the run} -constraints ngspice -body {
+test characterise-11.3 {pool_run: a deck that ngspice rejects is an error naming the run} -body {
     failure {::gusset::char::pool_run [list [dict create name good folder [file join $out good] deck $good] \
         [dict create name bad folder [file join $out bad] deck $bad]]}
 } -match glob -result "characterise: 1 of 2 ngspice runs failed:\nbad ([file join $out bad]): *"
@@ -370,5 +376,61 @@ test characterise-12.1 {lef_area is the width times the height of SIZE} -body {
 test characterise-12.2 {lef_area: a missing file} -body {
     failure {::gusset::lef_area [file join $cases gs_other.lef] gs_other}
 } -result "gusset views: [file join $cases gs_other.lef] is missing (gusset views gs_other -lef writes it)"
+
+# views -lib options
+test characterise-13.1 {views: -lib with no corners is an error} -body {
+    failure {gusset views gs_mux2_x1 -lib}
+} -match glob -result {gusset views: -lib needs corners, as tt,ss *}
+
+test characterise-13.2 {views: a corner that the specification does not state is an error} -body {
+    failure {gusset views gs_mux2_x1 -lib tt,nokit -corners [file join $root signoff gusset.limits.toml]}
+} -match glob -result {gusset views: corner "nokit" is not in */gusset.limits.toml (it states tt, ss)}
+
+test characterise-13.3 {views: a cell with no LEF is an error before any run} -body {
+    failure {gusset views gs_nocell -lib tt -out [file join $out nolef] -corners [file join $root signoff gusset.limits.toml]}
+} -match glob -result {gusset views: */lef/gs_nocell.lef is missing*}
+
+# data inputs: six are read, seven are refused
+test characterise-14.1 {read_cell: a six-input gate is read} -body {
+    set cell [::gusset::char::read_cell [::gusset::netlist_read [file join $cases nand6.spice]]]
+    list [dict get $cell kind] [::gusset::char::expression [dict get $cell fn,Y] [dict get $cell data]]
+} -result {combinational !A6|!A5|!A4|!A3|!A2|!A1}
+
+test characterise-14.2 {read_cell: a seven-input gate is refused with the file named} -body {
+    failure {::gusset::char::read_cell [::gusset::netlist_read [file join $cases nand7.spice]]}
+} -match glob -result {*nand7.spice:2: 7 data inputs, above the 6 that are characterised}
+
+# a second output of a register
+test characterise-15.1 {plan: a register's second output gets its own clock arc} -body {
+    set netlist [::gusset::netlist_read [file join $cases dff_qqn.spice]]
+    set info [::gusset::char::read_cell $netlist]
+    set ctx [dict create cell gs_dff_qqn ports [dict get $netlist ports] extracted [file join $cases dff_qqn.spice] \
+        kit [file join $env(PDK_ROOT) ihp-sg13g2] corner {name tt process tt vdd 1.2 temp 25} info $info \
+        least {Q 0 QN 0} levels {Q {0 1.2} QN {0 1.2}}]
+    set arcs {}
+    foreach job [::gusset::char::plan $ctx [file join $out plan]] {
+        if {[dict get $job kind] eq "arc"} {lappend arcs "[dict get $job arc pin]>[dict get $job arc out]"}
+    }
+    list $arcs [::gusset::char::lib_function $info Q] [::gusset::char::lib_function $info QN]
+} -result {{CLK>Q CLK>QN} IQ IQN}
+
+# max_capacitance from the transition tables
+test characterise-16.1 {max_load: the greatest load whose transitions stay within the greatest slew} -body {
+    set rows {{0.02 0.1 0.29 0.31} {0.03 0.12 0.25 0.5}}
+    set result [dict create timing [list [dict create out Q tables [dict create rise_transition $rows]]]]
+    ::gusset::char::max_load $result Q {0.001 0.004 0.016 0.032}
+} -result 0.016
+
+test characterise-16.2 {max_load: the worst of two tables, in either order} -body {
+    set low {{0.02 0.1 0.2 0.25}}
+    set high {{0.02 0.31 0.4 0.5}}
+    set out {}
+    foreach pair [list [list $low $high] [list $high $low]] {
+        lassign $pair first second
+        set result [dict create timing [list [dict create out Q tables [dict create rise_transition $first fall_transition $second]]]]
+        lappend out [::gusset::char::max_load $result Q {0.001 0.004 0.016 0.032}]
+    }
+    set out
+} -result {0.001 0.001}
 
 cleanupTests

@@ -91,6 +91,16 @@ proc ::gusset::views_lib {cell netlist_path names out extracted corners_file} {
             lappend report "$name $port [format %.4f $low] [format %.4f $high]"
         }
     }
+    lappend report "# constraints at the least that the bench tries (a pulse as short as its ramps)"
+    foreach corner $corners {
+        foreach floor [dict get $results [dict get $corner name] floors] {lappend report "# $floor"}
+    }
+    lappend report "# leakage states left out, whose operating point loses the stated output level"
+    foreach corner $corners {
+        foreach entry [dict get $results [dict get $corner name] leakage] {
+            if {![char::leakage_kept $entry]} {lappend report "# [lindex $entry 0] ([format %.1f [lindex $entry 1]] nW)"}
+        }
+    }
     set channel [open [file join $out lib $cell.txt] w]
     puts $channel [join $report \n]
     close $channel

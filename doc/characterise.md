@@ -42,20 +42,38 @@ A setup point passes where the output crosses 50 % no later than 5 % after its d
 widest margin and ends within 20 % of VDD of its new rail. A hold point passes where the output
 ends within 10 % of VDD of its own weakest steady level, and for a latch also moves no more than
 10 % of VDD further than the clock's own coupling moves it. Both start with the output at the
-other level, so that it switches on the edge.
+other level, so that it switches on the edge. A pulse as short as its own ramps is the least that
+the bench can try: at a clock slew of 0.3 ns every cell still works there, so the tables give that
+floor (0.5 ns), and `build/lib/CELL.txt` lists such points.
 
-Energies are those of the VDD and VNW supplies, less the static current over the window and,
-for a rising output, less the load's C VDD^2. A ratioed latch state draws tens of microamps, and
-its `leakage_power` says so (72 uW for the n-latch with one input low at tt).
+Energies are those of the VDD and VNW supplies, less the static current of the state before the
+edge up to the input's middle and of the state after it from there, and, for a rising output,
+less the load's C VDD^2. A ratioed latch state draws tens of microamps, and its `leakage_power`
+says so (72 uW for the n-latch with one input low at tt).
+
+Leakage is the DC operating point of each state, as signoff's arcs check takes it, with each
+output started at its level. A state whose point loses the output level is left out of the
+Liberty and listed in `build/lib/CELL.txt`. A dynamic node that no network drives in a state
+settles between the rails at DC, so the register's D&CLK&Q state reads 1.8 uW at tt, a current
+that a running register does not draw while its nodes still hold.
+
+An output's `max_capacitance` is the greatest load at which its slews stay within the greatest
+input slew of the tables (0.3 ns): 32 fF for the register and the gates, 16 fF for the latches.
 
 The Verilog model's specify delays are the tt table entries at index (n - 1) / 2 of each axis:
 slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints.
 
+OpenSTA leaves preset and clear arcs out of its timing unless `sta_preset_clear_arcs_enabled` is
+set, so set it when a design uses the NMOS-like latches. No Liberty check stops an n-latch input
+from falling while the latch holds (or a p-latch input from rising): the design must keep to the
+rule of the cell's netlist.
+
 ## Figures
 
-Figures from `lib/gusset_tt.lib` and `lib/gusset_ss.lib`, interpolated at an input slew of 0.05
-ns and a load of 4 fF for delays, and at data and clock slews of 0.0186 ns (the kit's first index)
-for constraints. The kit's figures are from its own Liberty files
+Figures from `lib/gusset_tt.lib` and `lib/gusset_ss.lib` (written by `make lib`), interpolated at
+an input slew of 0.05 ns and a load of 4 fF for delays. The gusset constraints are taken at data
+and clock slews of 0.01 ns, the first point of their grid, and the kit's at 0.0186 ns, the first
+point of its own. The kit's figures are from its Liberty files
 (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`), which are not
 characterised on an extracted netlist.
 
@@ -63,29 +81,31 @@ characterised on an extracted netlist.
 |---|---|---|---|---|
 | CLK to Q, rise | 97.0 | 213.0 | 146.2 | 323.4 |
 | CLK to Q, fall | 119.3 | 194.4 | 181.2 | 298.9 |
-| setup, D rise | 33.9 | 112.5 | 57.2 | 188.3 |
-| setup, D fall | 58.4 | 114.9 | 88.8 | 183.4 |
-| hold, D rise | 11.4 | -56.2 | 17.6 | -92.9 |
-| hold, D fall | -29.2 | -31.8 | -43.6 | -46.5 |
-| least CLK high pulse | 63.7 | 111.8 | 90.4 | 175.9 |
-| least CLK low pulse | 81.5 | 131.1 | 117.1 | 214.4 |
+| setup, D rise | 33.1 | 112.5 | 55.1 | 188.3 |
+| setup, D fall | 54.2 | 114.9 | 83.2 | 183.4 |
+| hold, D rise | 11.3 | -56.2 | 17.2 | -92.9 |
+| hold, D fall | -26.8 | -31.8 | -39.5 | -46.5 |
+| least CLK high pulse | 50.3 | 111.8 | 77.9 | 175.9 |
+| least CLK low pulse | 68.7 | 131.1 | 105.4 | 214.4 |
 
 | figure (ps) | tt | ss |
 |---|---|---|
 | gs_nlatch_nand2_x1, A to Q rise (preset) | 44.3 | 56.3 |
-| gs_nlatch_nand2_x1, A to Q fall (CLK high) | 59.1 | 111.9 |
-| gs_nlatch_nand2_x1, CLK rise to Q fall | 115.5 | 183.0 |
-| gs_nlatch_nand2_x1, setup of A rising to CLK fall | 67.3 | 113.6 |
-| gs_nlatch_nand2_x1, hold of A rising after CLK fall | -10.1 | -17.6 |
+| gs_nlatch_nand2_x1, A to Q fall (CLK high) | 59.1 | 111.8 |
+| gs_nlatch_nand2_x1, CLK rise to Q fall | 115.6 | 183.0 |
+| gs_nlatch_nand2_x1, setup of A rising to CLK fall | 62.1 | 109.6 |
+| gs_nlatch_nand2_x1, hold of A rising after CLK fall | -10.2 | -17.0 |
+| gs_nlatch_nand2_x1, least CLK high pulse | 93.9 | 157.4 |
 | gs_platch_nor2_x1, A to Q fall (clear) | 42.1 | 54.2 |
 | gs_platch_nor2_x1, A to Q rise (CLK low) | 46.1 | 81.1 |
 | gs_platch_nor2_x1, CLK fall to Q rise | 93.8 | 139.9 |
-| gs_platch_nor2_x1, setup of A falling to CLK rise | 54.2 | 83.0 |
-| gs_platch_nor2_x1, hold of A falling after CLK rise | -6.9 | -12.4 |
+| gs_platch_nor2_x1, setup of A falling to CLK rise | 48.9 | 78.8 |
+| gs_platch_nor2_x1, hold of A falling after CLK rise | -8.2 | -13.1 |
+| gs_platch_nor2_x1, least CLK low pulse | 71.7 | 112.3 |
 | sg13g2_dlhq_1, D to Q rise / fall | 199.0 / 177.2 | 303.3 / 269.5 |
 
 The register's hold of a rising D is positive because its first stage pulls X down through an
 unclocked NMOS while CLK is high: D must stay low until the n-dynamic stage has evaluated.
 
-Characterising the five cells at both corners took 279 s on 2 cores (`taskset -c 0,1`, `tclsh
-flow/lib.tcl`, 166 ngspice runs, of which the register's took 99 s).
+In the CI run of this change, `make lib` characterised the five cells at both corners in
+RUNTIME s on 2 cores (166 ngspice runs).
