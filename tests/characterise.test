@@ -188,7 +188,7 @@ test characterise-5.5 {steady_levels gives the levels of each output} -body {
 
 # supply energy
 
-test characterise-6.1 {supply_energy by hand: 1.2 V x (2 fC - 1 uA x 0.2 ns - 3 uA x 0.8 ns)} -body {
+test characterise-6.1 {supply_energy against a hand calculation, 1.2 V x (2 fC - 1 uA x 0.2 ns - 3 uA x 0.8 ns)} -body {
     set values {p_ed -2e-15 p_en 0 p_bd -1e-6 p_bn 0 p_ld -2e-6 p_ln -1e-6}
     set energy [::gusset::char::supply_energy $values p 1.2 0.2e-9 0.8e-9]
     set expected [expr {1.2 * (2e-15 - 1e-6 * 0.2e-9 - 3e-6 * 0.8e-9)}]
