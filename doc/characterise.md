@@ -107,5 +107,6 @@ characterised on an extracted netlist.
 The register's hold of a rising D is positive because its first stage pulls X down through an
 unclocked NMOS while CLK is high: D must stay low until the n-dynamic stage has evaluated.
 
-In the CI run of this change, `make lib` characterised the five cells at both corners in
-RUNTIME s on 2 cores (166 ngspice runs).
+`make lib` characterised the five cells at both corners in 245 s on 2 cores, in the CI run
+(`taskset -c 0,1 bash .ci/run`) of the first commit of the characteriser, with 166 ngspice runs.
+The later changes add measures to runs that exist and no runs.
