@@ -1,8 +1,4 @@
 # characterise: delay, slew and switching energy tables
-#
-# One run for each arc and side state sweeps every input slew and output load.
-# Each transient moves the input one way and then back, so that one run
-# measures both output edges.
 
 namespace eval ::gusset::char {}
 

@@ -1,9 +1,4 @@
-# characterise: the runs of one cell at its corners, and their results
-#
-# Entry: ::gusset::char::cell_run. It reads the cell's logic from its
-# transistor netlist (logic.tcl), plans every run for every corner, runs them
-# all in one pool (pool.tcl) and returns one result dict per corner for the
-# Liberty writer (liberty.tcl).
+# characterise: runs of one cell and their results
 
 namespace eval ::gusset::char {}
 

@@ -1,12 +1,4 @@
-# characterise: setup, hold and minimum pulse width by bisection
-#
-# Each grid point is a bisection inside one ngspice run (shell variables of
-# the control language carry the bracket across transients). A point passes
-# where the output crosses the middle no later than its delay with the widest
-# margin allows and ends within a share of VDD of its rail (setup); where it ends at its level
-# and, in a latch, moves by no more than the tolerance once it holds (hold).
-# Both start with the output at the other level. Pulse widths pass where the
-# output crosses the middle in time and ends at its level.
+# characterise: setup, hold and pulse width by bisection
 
 namespace eval ::gusset::char {}
 

@@ -1,10 +1,4 @@
-# characterise: ngspice decks on the extracted netlist
-#
-# Each deck loads the kit's models for the corner and the kit's OSDI files
-# itself (pre_osdi), so that no .spiceinit is needed; the run's HOME is its own
-# folder. Inputs are straight ramps between the rails, as the Liberty declares
-# (slew_derate_from_library 1, thresholds 20 % and 80 %), so a ramp of slew S
-# lasts S / 0.6.
+# characterise: ngspice decks
 
 namespace eval ::gusset::char {
     # Liberty thresholds, as shares of VDD
@@ -70,6 +64,8 @@ proc ::gusset::char::deck {ctx title params lines control {options ""}} {
     append text "vvdd vdd 0 $vdd\nvvss vss 0 0\nvvnw vnw 0 $vdd\nvvsub vsub 0 0\n"
     append text [join $lines \n] \n
     append text ".option $options\n"
+    # Load the PSP models here: the kit's .spiceinit builds its paths from
+    # $PDK, and a run's HOME is its own folder.
     append text ".control\n"
     foreach osdi {psp103.osdi psp103_nqs.osdi} {
         append text "pre_osdi [file join $kit libs.tech ngspice osdi $osdi]\n"

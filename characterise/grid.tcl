@@ -1,13 +1,11 @@
-# characterise: index grids and timing of the benches
-#
-# Slews are 20-80 % transition times in ns and loads are in pF, as the Liberty
-# states them. Delay and slew grow nearly in proportion to both, so a doubling
-# grid keeps the error between points under the 5 % that signoff allows.
+# characterise: grids and bench timing
 
 namespace eval ::gusset::char {
-    # input slews of the delay, slew and power tables
+    # Input slews (20-80 %, ns) of the delay, slew and power tables. Delay and
+    # slew grow nearly in proportion to slew and load, so a grid that about
+    # doubles keeps the error between points under 5 %.
     variable slews {0.01 0.02 0.05 0.12 0.3}
-    # output loads; points under a node's stated least load are left out
+    # output loads (pF); points under a node's stated least load are left out
     variable loads {0.001 0.002 0.004 0.008 0.016 0.032}
     # data and clock slews of the setup and hold tables, clock slews of pulse
     # widths: the ends of the delay tables' range, between which a constraint

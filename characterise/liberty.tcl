@@ -1,8 +1,4 @@
-# characterise: Liberty text from the results of cell_run
-#
-# Units: ns, pF, V, nW and pJ (the energy of pF and V). Thresholds are 50 %
-# for delays and 20 % to 80 % for slews, with slew_derate_from_library 1, and
-# the driver is a straight ramp, as the benches drive the cells.
+# characterise: Liberty writer
 
 namespace eval ::gusset::char {}
 

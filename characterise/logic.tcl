@@ -1,10 +1,4 @@
-# characterise: the cell's logic at switch level, from its stages
-#
-# The stages of tcl/gusset/stage.tcl are settled in order until no output
-# moves; a floating stage keeps its level. From this the cell is read as
-# combinational, a latch (transparent at one clock level) or an edge-triggered
-# register, and each arc that the benches measure is listed with its side
-# states.
+# characterise: switch-level logic of a cell
 
 namespace eval ::gusset::char {}
 

@@ -1,9 +1,4 @@
 # characterise: pin capacitance, input energy and leakage
-#
-# Pin capacitance is the charge that the pin's source delivers over an edge,
-# divided by the swing, averaged over every side state. An input's own energy
-# is that of its edges that leave every output where it was. Leakage is the
-# mean supply current in each state that the cell can hold.
 
 namespace eval ::gusset::char {}
 

@@ -1,4 +1,4 @@
-# characterise: ngspice runs, one thread each in its own folder, WORKERS at a time
+# characterise: ngspice pool
 
 namespace eval ::gusset::char {}
 

@@ -1,9 +1,4 @@
-# Liberty reading, for the specify delays of the cell models
-#
-# A Liberty file is read as a tree of groups: each group is a dict with
-# type, name (its parenthesised arguments), attrs (simple and complex
-# attributes, name -> value) and groups (a list of groups). Comments are
-# dropped and backslash line joins are taken.
+# Liberty reader
 
 namespace eval ::gusset {}
 
@@ -47,7 +42,9 @@ proc ::gusset::liberty_tokens {path text} {
     return $tokens
 }
 
-# Read PATH; returns the library group.
+# Read PATH; returns the library group. A group is a dict of type, name (its
+# arguments), attrs (attribute -> value), lines (attribute -> line), line and
+# groups. Comments are dropped and backslash line joins are taken.
 proc ::gusset::liberty_read {path} {
     if {![file readable $path]} {error "gusset: Liberty file $path is missing"}
     set channel [open $path]

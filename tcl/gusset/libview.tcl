@@ -1,9 +1,4 @@
-# Liberty view: gusset views CELL -lib tt,ss
-#
-# The cell is characterised (characterise/) on the netlist that signoff
-# extract writes, at each corner named, and its results are kept in
-# OUT/lib/data/CELL.CORNER.tcl. Each corner's library OUT/lib/gusset_CORNER.lib
-# is then written again from every cell kept there, in name order.
+# Liberty view
 
 namespace eval ::gusset {
     # where the specification states the corners
@@ -58,7 +53,9 @@ proc ::gusset::corners_read {path} {
     return $out
 }
 
-# Characterise CELL at CORNERS (names) and write each corner's library.
+# Characterise CELL at CORNERS (names) and write each corner's library. The
+# results are kept in OUT/lib/data/CELL.CORNER.tcl, and each library is
+# written again from every cell kept there, in name order.
 proc ::gusset::views_lib {cell netlist_path names out extracted corners_file} {
     variable kit
     if {![info exists kit] || $kit eq ""} {error "gusset views: -lib needs the kit (run gusset rules load KIT first)"}
