@@ -94,8 +94,9 @@ proc ::gusset::char::arc_timeline {ctx arc} {
     return [dict create init $init events $events measured $measured tstop $tstop window $window]
 }
 
-# Sources and loads of a timeline, with LOAD on every output.
-proc ::gusset::char::timeline_lines {ctx timeline load} {
+# Sources and loads of a timeline: each output gets its load from LOADS (out ->
+# pF), or else its least load.
+proc ::gusset::char::timeline_lines {ctx timeline {loads {}}} {
     set info [dict get $ctx info]
     set vdd [dict get $ctx corner vdd]
     set lines {}
@@ -107,6 +108,8 @@ proc ::gusset::char::timeline_lines {ctx timeline load} {
         lappend lines [pwl $pin $vdd $level0 $events]
     }
     foreach out [dict get $info outputs] {
+        set load [expr {[dict exists $loads $out] ? [dict get $loads $out] :
+            [lindex [output_loads [dict get $ctx least $out]] 0]}]
         lappend lines "cl_[string tolower $out] [string tolower $out] 0 ${load}p"
     }
     return $lines
@@ -175,7 +178,8 @@ proc ::gusset::char::arc_job {ctx arc name} {
     }
     set params [dict create sl [lindex $slews 0]n]
     set deck [deck $ctx "arc [dict get $arc pin] to [dict get $arc out]" $params \
-        [timeline_lines $ctx $timeline [lindex $loads 0]] $control [set [namespace current]::options_tables]]
+        [timeline_lines $ctx $timeline [dict create [dict get $arc out] [lindex $loads 0]]] $control \
+        [set [namespace current]::options_tables]]
     return [dict create name $name deck $deck keys $keys timeline $timeline loads $loads arc $arc]
 }
 

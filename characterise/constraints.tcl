@@ -90,7 +90,7 @@ proc ::gusset::char::constraint_job {ctx check pin to side name} {
     set data_events [list [list $data_start $to sd/0.6]]
     if {$check eq "hold"} {set data_events [linsert $data_events 0 [list 0.3e-9 [expr {!$to}] $fast]]}
     set timeline [dict create init $init events [dict create $clock $clock_events $pin $data_events]]
-    set lines [timeline_lines $ctx $timeline [lindex [output_loads [dict get $ctx least $out]] 0]]
+    set lines [timeline_lines $ctx $timeline]
 
     set end [num [expr {$tstop - 0.05e-9}]]
     set control ""
@@ -197,7 +197,7 @@ proc ::gusset::char::pulse_job {ctx level old new name} {
         }
     }
     set timeline [dict create init $init events $events]
-    set lines [timeline_lines $ctx $timeline [lindex [output_loads [dict get $ctx least $out]] 0]]
+    set lines [timeline_lines $ctx $timeline]
     set tstop [expr {$tc0 + $pulse_limit + 2 * [longest_ramp] + $settle_least}]
     set end [num [expr {$tstop - 0.05e-9}]]
     set mid [num [expr {$middle * $vdd}]]

@@ -92,7 +92,7 @@ proc ::gusset::char::edge_result {stages data clock level output v} {
 }
 
 # Whether the output holds every captured value while the data move at clock
-# LEVEL, from every captured state reached by SETUP (a list of steps).
+# LEVEL, after a capture of each data vector at either clock level.
 proc ::gusset::char::holds_at {stages data clock level output} {
     foreach w [vectors $data] {
         foreach wl {0 1} {

@@ -33,13 +33,7 @@ proc ::gusset::char::pin_job {ctx pin name} {
         lappend segments [list $side $edges]
     }
     set timeline [dict create init $init events $events]
-    set lines [timeline_lines $ctx $timeline 0]
-    foreach out [dict get $info outputs] {
-        set lines [lmap line $lines {
-            expr {[string match "cl_[string tolower $out] *" $line] ?
-                "cl_[string tolower $out] [string tolower $out] 0 [lindex [output_loads [dict get $ctx least $out]] 0]p" : $line}
-        }]
-    }
+    set lines [timeline_lines $ctx $timeline]
     set p [string tolower $pin]
     set control ""
     set keys {}
