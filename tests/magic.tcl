@@ -72,7 +72,7 @@ set inverter_error "not run"
 if {[::tcltest::testConstraint loaded]} {
     puts "magic.tcl: synthesising gs_inv_test"
     if {[catch {
-        gusset synth gs_inv_test tests/cases/synth/gs_inv_test.spice -template template/slice.tcl -out $out
+        gusset synth gs_inv_test tests/cases/synth_unit/gs_inv_test.spice -template template/slice.tcl -out $out
         gusset views gs_inv_test -lef -out $out
         gusset views -site -template template/slice.tcl -out $out
     } message]} {
@@ -139,14 +139,14 @@ if {[::tcltest::testConstraint loaded]} {
 ::tcltest::test magic-1.10 {a spent route order budget aborts naming it, and no GDS is written} loaded {
     set saved $::gusset::synth_order_budget
     set ::gusset::synth_order_budget 0
-    set message [synth_error gs_budget tests/cases/synth/gs_budget.spice -template template/slice.tcl -out $out]
+    set message [synth_error gs_budget tests/cases/synth_unit/gs_budget.spice -template template/slice.tcl -out $out]
     set ::gusset::synth_order_budget $saved
     list [contains $message "budget of 0 route orders is spent"] [file exists $out/gds/gs_budget.gds]
 } {ok 0}
 
 ::tcltest::test magic-1.11 {a cell name built twice in one session holds only the second netlist} loaded {
-    gusset synth gs_twice tests/cases/synth/gs_twice_xor.spice -template template/slice.tcl -out $out
-    gusset synth gs_twice tests/cases/synth/gs_twice_inv.spice -template template/slice.tcl -out $out
+    gusset synth gs_twice tests/cases/synth_unit/gs_twice_xor.spice -template template/slice.tcl -out $out
+    gusset synth gs_twice tests/cases/synth_unit/gs_twice_inv.spice -template template/slice.tcl -out $out
     gusset views gs_twice -lef -out $out
     set channel [open $out/mag/gs_twice.mag]
     set uses [regexp -all -line {^use } [read $channel]]
@@ -157,7 +157,7 @@ if {[::tcltest::testConstraint loaded]} {
 # netlists that do not fit
 
 ::tcltest::test magic-2.1 {an NMOS wider than the template's NMOS band aborts naming the width} loaded {
-    contains [synth_error gs_wide_nmos tests/cases/synth/wide_nmos.spice -template template/slice.tcl -out $out] \
+    contains [synth_error gs_wide_nmos tests/cases/synth_unit/wide_nmos.spice -template template/slice.tcl -out $out] \
         NMOS 1.5
 } ok
 
@@ -166,7 +166,7 @@ if {[::tcltest::testConstraint loaded]} {
 } 0
 
 ::tcltest::test magic-2.3 {a .subckt name other than the cell argument aborts naming both} loaded {
-    contains [synth_error gs_other tests/cases/synth/gs_inv_test.spice -template template/slice.tcl -out $out] \
+    contains [synth_error gs_other tests/cases/synth_unit/gs_inv_test.spice -template template/slice.tcl -out $out] \
         gs_other gs_inv_test
 } ok
 
@@ -211,33 +211,33 @@ proc still_missing {key reason message} {
 }
 
 ::tcltest::test magic-3.1 {a column with different NMOS and PMOS gates builds clean in the kit's DRC} loaded {
-    gusset synth gs_cross2 tests/cases/synth/gs_cross2.spice -template template/slice.tcl -out $out
+    gusset synth gs_cross2 tests/cases/synth_unit/gs_cross2.spice -template template/slice.tcl -out $out
     kit_drc $out/gds/gs_cross2.gds gs_cross2
 } 0
 
 ::tcltest::test magic-3.9 {the multiplexer at its first aligned column layout builds clean in the kit's DRC} loaded {
     set ::gusset::synth_first_layout 1
-    set message [synth_error gs_mux_aligned tests/cases/synth/gs_mux_aligned.spice -template template/slice.tcl -out $out]
+    set message [synth_error gs_mux_aligned tests/cases/synth_unit/gs_mux_aligned.spice -template template/slice.tcl -out $out]
     set ::gusset::synth_first_layout 0
     list $message [kit_drc $out/gds/gs_mux_aligned.gds gs_mux_aligned]
 } {{no error} 0}
 
 ::tcltest::test magic-3.2 {two gate contacts without room between the rows abort naming the room} loaded {
-    contains [synth_error gs_ov1 tests/cases/synth/gs_ov1.spice -template template/slice.tcl -out $out] \
+    contains [synth_error gs_ov1 tests/cases/synth_unit/gs_ov1.spice -template template/slice.tcl -out $out] \
         "different nets" "0.480 um"
 } ok
 
 ::tcltest::test magic-3.3 {a device narrower than its contacts aborts naming file, line and width} loaded {
-    contains [synth_error gs_k025 tests/cases/synth/gs_k025.spice -template template/slice.tcl -out $out] \
+    contains [synth_error gs_k025 tests/cases/synth_unit/gs_k025.spice -template template/slice.tcl -out $out] \
         gs_k025.spice:4 w=0.25
 } ok
 
 ::tcltest::test magic-3.4 {a latch whose dynamic output port states its least load builds} loaded {
-    synth_error gs_nl_load tests/cases/synth/gs_nl_load.spice -template template/slice.tcl -out $out
+    synth_error gs_nl_load tests/cases/synth_unit/gs_nl_load.spice -template template/slice.tcl -out $out
 } {no error}
 
 ::tcltest::test magic-3.7 {a dynamic output port with no stated load aborts naming the annotation} loaded {
-    contains [synth_error gs_nl tests/cases/synth/gs_nl.spice -template template/slice.tcl -out $out] \
+    contains [synth_error gs_nl tests/cases/synth_unit/gs_nl.spice -template template/slice.tcl -out $out] \
         "dynamic output Q" "*@ load Q"
 } ok
 
@@ -249,12 +249,12 @@ proc still_missing {key reason message} {
 } ok
 
 ::tcltest::test magic-3.5 {a 1.1 um NMOS beside a 0.5 um PMOS builds} loaded {
-    set message [synth_error gs_wide tests/cases/synth/gs_wide.spice -template template/slice.tcl -out $out]
+    set message [synth_error gs_wide tests/cases/synth_unit/gs_wide.spice -template template/slice.tcl -out $out]
     expr {$message eq "no error" ? "builds" : [still_missing miss:template:nwell-share {exceeds the template} $message]}
 } [expr {[listed miss:template:nwell-share] ? "listed" : "builds"}]
 
 ::tcltest::test magic-3.6 {a two-finger NMOS builds} loaded {
-    set message [synth_error gs_nf tests/cases/synth/gs_nf.spice -template template/slice.tcl -out $out]
+    set message [synth_error gs_nf tests/cases/synth_unit/gs_nf.spice -template template/slice.tcl -out $out]
     expr {$message eq "no error" ? "builds" : [still_missing miss:synth:fingers {fingers} $message]}
 } [expr {[listed miss:synth:fingers] ? "listed" : "builds"}]
 
