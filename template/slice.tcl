@@ -19,6 +19,7 @@ set slice(nmos_top) 2.065
 set slice(nwell_y) 2.375
 set slice(pmos_bottom) 2.685
 set slice(pmos_top) 4.125
+set slice(gap_height) 0.620
 set slice(psd_high) 4.425
 set slice(ntap_y) 4.605
 set slice(ntap_bottom) 4.455

@@ -102,6 +102,7 @@ proc ::gusset::template_compute {pitch site guard {nmos_share 0.4}} {
         nmos_bottom [fmt $nmos_bottom] nmos_top [fmt $nmos_top] \
         nwell_y [fmt $nwell_y] \
         pmos_bottom [fmt $pmos_bottom] pmos_top [fmt $pmos_top] \
+        gap_height [fmt [expr {$pmos_bottom - $nmos_top}]] \
         psd_high [fmt [expr {$pmos_top + [rule pSD_i]}]] \
         ntap_y [fmt $ntap_y] ntap_bottom [fmt $ntap_bottom] ntap_top [fmt [expr {$ntap_y + $tap_half}]] \
         vnw_track_y [fmt $ntap_y] \
@@ -162,7 +163,7 @@ proc ::gusset::template_read {path} {
     # every recorded key must be there, numbers as numbers
     foreach key {pitch site rail_width pad_width pad_height track_width ptap_y ptap_bottom ptap_top
             vsub_track_y psd_low clock_track_y clock_inset nmos_bottom nmos_top nwell_y pmos_bottom pmos_top
-            psd_high ntap_y ntap_bottom ntap_top vnw_track_y pin_pitch pin_grid column f_dist} {
+            gap_height psd_high ntap_y ntap_bottom ntap_top vnw_track_y pin_pitch pin_grid column f_dist} {
         if {![dict exists $result $key]} {
             error "gusset: template file $path: no value for $key"
         }
