@@ -156,13 +156,13 @@ if {[::tcltest::testConstraint loaded]} {
 
 # netlists that do not fit
 
-::tcltest::test magic-2.1 {an NMOS wider than the template's NMOS band aborts naming the width} loaded {
-    contains [synth_error gs_wide_nmos tests/cases/synth_unit/wide_nmos.spice -template template/slice.tcl -out $out] \
-        NMOS 1.5
+::tcltest::test magic-2.1 {fingers narrower than their contacts abort naming file, line and width} loaded {
+    contains [synth_error gs_narrow tests/cases/fingers/narrow.spice -template template/slice.tcl -out $out] \
+        narrow.spice:3 w=0.5 "2 fingers of 0.250 um"
 } ok
 
-::tcltest::test magic-2.2 {no GDS is written for the wide NMOS} loaded {
-    file exists $out/gds/gs_wide_nmos.gds
+::tcltest::test magic-2.2 {no GDS is written for the narrow fingers} loaded {
+    file exists $out/gds/gs_narrow.gds
 } 0
 
 ::tcltest::test magic-2.3 {a .subckt name other than the cell argument aborts naming both} loaded {
@@ -189,27 +189,6 @@ proc kit_drc {gds cell} {
     return [regexp -all {<item>} $text]
 }
 
-# true when signoff/pending lists the key
-proc listed {key} {
-    set channel [open signoff/pending]
-    set text [read $channel]
-    close $channel
-    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
-}
-
-# A case listed as a miss must still fail, so that its row leaves
-# signoff/pending once it is mended.
-proc still_missing {key reason message} {
-    if {![listed $key]} {
-        return "not listed: $message"
-    }
-    if {[string first $reason $message] < 0} {
-        return "fails for another reason than \"$reason\": $message"
-    }
-    puts "listed miss $key: $message"
-    return listed
-}
-
 ::tcltest::test magic-3.1 {a column with different NMOS and PMOS gates builds clean in the kit's DRC} loaded {
     gusset synth gs_cross2 tests/cases/synth_unit/gs_cross2.spice -template template/slice.tcl -out $out
     kit_drc $out/gds/gs_cross2.gds gs_cross2
@@ -222,10 +201,34 @@ proc still_missing {key reason message} {
     list $message [kit_drc $out/gds/gs_mux_aligned.gds gs_mux_aligned]
 } {{no error} 0}
 
-::tcltest::test magic-3.2 {two gate contacts without room between the rows abort naming the room} loaded {
-    contains [synth_error gs_ov1 tests/cases/synth_unit/gs_ov1.spice -template template/slice.tcl -out $out] \
-        "different nets" "0.480 um"
-} ok
+::tcltest::test magic-3.2 {a column whose two gate contacts the gap cannot stack is broken apart, and the cell is clean in the kit's DRC} loaded {
+    set message [synth_error gs_ov1 tests/cases/synth_unit/gs_ov1.spice -template template/slice.tcl -out $out]
+    list $message [kit_drc $out/gds/gs_ov1.gds gs_ov1]
+} {{no error} 0}
+
+# The placement keeps such a column out where it can, so this test draws
+# the rows of a crossing stack as they are. The band pad's net leaves on
+# Metal1 round the end of the diffusion, so the rows start 1.2 um in.
+::tcltest::test magic-3.10 {in a cell without a clock, the NMOS gate contact of a crossing column in the clock band is clean in the kit's DRC} loaded {
+    set netlist [::gusset::netlist_read tests/cases/synth_unit/gs_band.spice]
+    set template [::gusset::template_read template/slice.tcl]
+    set devices [dict create]
+    foreach device [dict get $netlist devices] {dict set devices [dict get $device name] $device}
+    set rows [dict create \
+        n [list [list contact 0 VSS 0.9] [list gate 1 [dict get $devices MN1]] [list contact 2 N1 0.9] \
+            [list gate 3 [dict get $devices MN2]] [list contact 4 Y 0.9]] \
+        p [list [list contact 0 VDD 1.3] [list gate 1 [dict get $devices MP1]] [list contact 2 P1 1.3] \
+            [list gate 3 [dict get $devices MP2]] [list contact 4 Y 1.3]]]
+    lassign [::gusset::column_offsets $rows [dict get $template column]] offsets
+    set plan [::gusset::synth_geometry $netlist $template $rows $offsets {} 3.36 1.2]
+    set band [lmap pad [dict get $plan gate_contacts] {
+        expr {[lindex $pad 1] < [dict get $template nmos_bottom] ? [lindex $pad 2] : [continue]}
+    }]
+    set plan [::gusset::synth_route $netlist $template $plan]
+    dict set plan attempts {1 1 0 0 0}
+    ::gusset::synth_draw gs_band $netlist $template $plan $out
+    list $band [kit_drc $out/gds/gs_band.gds gs_band]
+} {B 0}
 
 ::tcltest::test magic-3.3 {a device narrower than its contacts aborts naming file, line and width} loaded {
     contains [synth_error gs_k025 tests/cases/synth_unit/gs_k025.spice -template template/slice.tcl -out $out] \
@@ -248,15 +251,15 @@ proc still_missing {key reason message} {
     contains $text "least external load of 1.50 fF"
 } ok
 
-::tcltest::test magic-3.5 {a 1.1 um NMOS beside a 0.5 um PMOS builds} loaded {
+::tcltest::test magic-3.5 {a 1.1 um NMOS beside a 0.5 um PMOS is folded into two fingers, clean in the kit's DRC} loaded {
     set message [synth_error gs_wide tests/cases/synth_unit/gs_wide.spice -template template/slice.tcl -out $out]
-    expr {$message eq "no error" ? "builds" : [still_missing miss:template:nwell-share {exceeds the template} $message]}
-} [expr {[listed miss:template:nwell-share] ? "listed" : "builds"}]
+    list $message [kit_drc $out/gds/gs_wide.gds gs_wide]
+} {{no error} 0}
 
-::tcltest::test magic-3.6 {a two-finger NMOS builds} loaded {
+::tcltest::test magic-3.6 {a two-finger NMOS builds, clean in the kit's DRC} loaded {
     set message [synth_error gs_nf tests/cases/synth_unit/gs_nf.spice -template template/slice.tcl -out $out]
-    expr {$message eq "no error" ? "builds" : [still_missing miss:synth:fingers {fingers} $message]}
-} [expr {[listed miss:synth:fingers] ? "listed" : "builds"}]
+    list $message [kit_drc $out/gds/gs_nf.gds gs_nf]
+} {{no error} 0}
 
 # summary
 

@@ -52,7 +52,7 @@ proc port_distances {netlist rows offsets x_left} {
 # column offsets
 
 test synth-1.1 {a chain steps one column at a time and a break adds exactly Act_b of Activ} {
-    set device [dict create g A w 0.5]
+    set device [dict create g A w 0.5 l 0.13]
     set rows [dict create \
         n [list [list contact 0 Y 0.5] [list gate 1 $device] [list contact 2 VSS 0.5] \
             [list contact 4 VSS 0.5] [list gate 5 $device] [list contact 6 Y 0.5]] \
@@ -149,13 +149,6 @@ test synth-3.4 {no two aligned layouts lie within a quarter site of each other} 
 
 # rows that break at different columns, under a changed Act_b
 
-proc listed {key} {
-    set channel [open signoff/pending]
-    set text [read $channel]
-    close $channel
-    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
-}
-
 # a copy of the kit's rule sources with Act_b set to VALUE
 proc act_kit {value} {
     set stock [file join $::env(PDK_ROOT) ihp-sg13g2]
@@ -193,29 +186,30 @@ proc gate_columns {rows offsets} {
     return $found
 }
 
-set skew_device [dict create g B w 0.5]
+set skew_device [dict create g B w 0.5 l 0.13]
 set skew_rows [dict create \
     n [list [list contact 0 Y 0.5] [list gate 1 $skew_device] [list contact 2 VSS 0.5] \
         [list contact 4 VSS 0.5] [list gate 5 $skew_device] [list contact 6 Y 0.5]] \
     p [list [list contact 0 Y 0.5] [list gate 1 $skew_device] [list contact 2 VDD 0.5] \
         [list gate 3 $skew_device] [list contact 4 N1 0.5] [list gate 5 $skew_device] [list contact 6 Y 0.5]]]
 
-foreach value {0.205 0.22} {
-    test synth-4.$value "with Act_b $value, a gate column has one x in both rows when only one row breaks" {
+# A row that breaks moves up to the other row; where Act_b makes the break
+# longer than two column steps, the rows' gates stay apart by the excess,
+# 0.01 um for Act_b 0.22, and each poly is drawn at its own device under
+# one gate contact.
+foreach {value expected} {0.205 {1 {}} 0.22 {2 {1.285 1.275}}} {
+    test synth-4.$value "with Act_b $value, the gates of a column in two rows share one gate contact" {
         gusset rules load [act_kit $value]
         lassign [::gusset::column_offsets $skew_rows $step] offsets
+        set plan [::gusset::synth_geometry [dict create notes [dict create clock ""]] $template $skew_rows \
+            $offsets {} 4.32 0.0]
         gusset rules load [file join $env(PDK_ROOT) ihp-sg13g2]
-        set apart {}
-        dict for {column places} [gate_columns $skew_rows $offsets] {
-            if {[llength [lsort -unique $places]] > 1} {lappend apart "column $column at [join $places { and }]"}
-        }
-        if {[listed miss:synth:row-breaks]} {
-            puts "listed miss miss:synth:row-breaks: Act_b $value: [join $apart {, }]"
-            expr {[llength $apart] ? "still listed" : "mended: drop miss:synth:row-breaks from signoff/pending"}
-        } else {
-            join $apart {, }
-        }
-    } [expr {[listed miss:synth:row-breaks] ? "still listed" : ""}]
+        set places [dict get [gate_columns $skew_rows $offsets] 5]
+        set pads [lmap pad [dict get $plan gate_contacts] {format %.3f [lindex $pad 0]}]
+        set polys [lmap poly [dict get $plan polys] {format %.3f [lindex $poly 0]}]
+        list [llength [lsort -unique $places]] [expr {[llength [lsort -unique $places]] > 1 ? $places : ""}] \
+            [expr {[llength $pads] == 3}] [expr {[lsort $polys] eq [lsort [concat {*}[dict values [gate_columns $skew_rows $offsets]]]]}]
+    } [concat $expected 1 1]
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -56,6 +56,7 @@ proc ::gusset::chain_orders {devices keep} {
     if {!$count} {return [list {}]}
     set best_breaks 1e9
     set solutions {}
+    set keys {}
     set visits 0
     set stack [list [list {} {} "" "" 0]]
     while {[llength $stack]} {
@@ -67,8 +68,21 @@ proc ::gusset::chain_orders {devices keep} {
             if {$breaks < $best_breaks} {
                 set best_breaks $breaks
                 set solutions {}
+                set keys {}
             }
-            if {[llength $solutions] < $keep} {lappend solutions $order}
+            # orders that only swap fingers of one device count once
+            set key [lmap step $order {
+                if {$step eq ""} {string cat |} else {
+                    lassign $step index left right
+                    set device [lindex $devices $index]
+                    list [expr {[dict exists $device parent] ? [dict get $device parent] : [dict get $device name]}] \
+                        [dict get $device w] $left $right
+                }
+            }]
+            if {[llength $solutions] < $keep && $key ni $keys} {
+                lappend solutions $order
+                lappend keys $key
+            }
             continue
         }
         if {[incr visits] > $chain_search_limit} break
@@ -180,8 +194,17 @@ proc ::gusset::span_cost {spans slots {heavy {}}} {
 # empty. Each stage has a few options (chain orders and their directions);
 # the options are chosen stage by stage, for a fixed count of rounds, to
 # keep the nets short and one gate order in both rows. Nets listed as heavy
-# (dynamic nodes) count six times.
-proc ::gusset::place_columns {stages {heavy {}}} {
+# (dynamic nodes) count six times. Returns the best placement.
+proc ::gusset::place_columns {stages {heavy {}} {crossing {}}} {
+    return [lindex [column_placements $stages $heavy $crossing 1] 0]
+}
+
+# Up to `count` distinct placements, best first. A column whose rows carry
+# different gates needs two gate contacts; where the gap cannot stack them
+# (crossing holds the template's figures) the column costs much more, and
+# the stage also gets options with a break in one row before each such
+# gate, which moves the two gates to columns of their own.
+proc ::gusset::column_placements {stages heavy crossing count} {
     set options {}
     foreach stage $stages {
         set orders [dict create]
@@ -199,27 +222,38 @@ proc ::gusset::place_columns {stages {heavy {}}} {
                     foreach flip_p {0 1} {
                         set order_n [expr {$flip_n ? [reverse_order $north] : $north}]
                         set order_p [expr {$flip_p ? [reverse_order $south] : $south}]
-                        set matches 0
-                        foreach a [gate_sequence $order_n] b [gate_sequence $order_p] {
-                            if {$a eq $b && $a ne "|"} {incr matches}
-                        }
-                        lappend choices [list $order_n $order_p $matches]
+                        lappend choices [list $order_n $order_p [gate_matches $order_n $order_p]]
                     }
                 }
+            }
+        }
+        foreach choice $choices {
+            lassign $choice order_n order_p
+            if {![llength [crossings $order_n $order_p $crossing]]} continue
+            foreach type {n p} {
+                set variant [separate_crossings $order_n $order_p $crossing $type]
+                if {$variant ne ""} {lappend choices $variant}
             }
         }
         lappend options $choices
     }
 
+    # descent over the stages, keeping every placement it costs
     set choice [lrepeat [llength $stages] 0]
-    set best [placement_cost $options $choice $heavy]
+    set best [placement_cost $options $choice $heavy $crossing]
+    set seen [dict create $choice $best]
     for {set round 0} {$round < 4} {incr round} {
         set improved 0
         for {set index 0} {$index < [llength $options]} {incr index} {
-            set count [llength [lindex $options $index]]
-            for {set option 0} {$option < $count} {incr option} {
+            set option_count [llength [lindex $options $index]]
+            for {set option 0} {$option < $option_count} {incr option} {
                 set trial [lreplace $choice $index $index $option]
-                set cost [placement_cost $options $trial $heavy]
+                if {[dict exists $seen $trial]} {
+                    set cost [dict get $seen $trial]
+                } else {
+                    set cost [placement_cost $options $trial $heavy $crossing]
+                    dict set seen $trial $cost
+                }
                 if {[lindex $cost 0] < [lindex $best 0]} {
                     set best $cost
                     set choice $trial
@@ -229,13 +263,109 @@ proc ::gusset::place_columns {stages {heavy {}}} {
         }
         if {!$improved} break
     }
-    return [lindex $best 1]
+
+    # distinct placements by cost; lsort is stable, so equals stay in the order found
+    set ranked [lsort -real -index 0 [dict values $seen]]
+    set result {}
+    set keys {}
+    foreach entry $ranked {
+        set rows [lindex $entry 1]
+        set key [rows_key $rows]
+        if {$key in $keys} continue
+        lappend result $rows
+        lappend keys $key
+        if {[llength $result] >= $count} break
+    }
+    return $result
 }
 
-proc ::gusset::placement_cost {options choice heavy} {
+# Rows with each finger named by its device, so that placements that only
+# swap fingers of one device compare equal.
+proc ::gusset::rows_key {rows} {
+    return [lmap type {n p} {
+        lmap slot [dict get $rows $type] {
+            lassign $slot kind column item
+            if {$kind eq "contact"} {set slot} else {
+                list gate $column [expr {[dict exists $item parent] ? [dict get $item parent] : [dict get $item name]}] \
+                    [dict get $item g] [dict get $item w] [dict get $item l]
+            }
+        }
+    }]
+}
+
+proc ::gusset::gate_matches {order_n order_p} {
+    set matches 0
+    foreach a [gate_sequence $order_n] b [gate_sequence $order_p] {
+        if {$a eq $b && $a ne "|"} {incr matches}
+    }
+    return $matches
+}
+
+# Gate columns of two rows whose gates differ and whose two contacts the
+# gap cannot stack, as {column nmos_slot pmos_slot}.
+proc ::gusset::crossings {order_n order_p crossing} {
+    if {![dict size $crossing]} {return {}}
+    set gates [dict create]
+    foreach type {n p} order [list $order_n $order_p] {
+        foreach slot [lindex [row_slots $order 0] 0] {
+            if {[lindex $slot 0] eq "gate"} {dict set gates $type,[lindex $slot 1] $slot}
+        }
+    }
+    set result {}
+    dict for {key slot_n} $gates {
+        lassign [split $key ,] type column
+        if {$type ne "n" || ![dict exists $gates p,$column]} continue
+        set slot_p [dict get $gates p,$column]
+        set device_n [lindex $slot_n 2]
+        set device_p [lindex $slot_p 2]
+        if {[dict get $device_n g] eq [dict get $device_p g]} continue
+        if {![stack_fits [dict get $device_n w] [dict get $device_p w] $crossing]} {
+            lappend result [list $column $slot_n $slot_p]
+        }
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+# Whether the gap between an NMOS and a PMOS of these widths holds two
+# gate contacts one above the other.
+proc ::gusset::stack_fits {width_n width_p crossing} {
+    dict with crossing {
+        set low [snap_up [expr {$nmos_bottom + $width_n + $reach}]]
+        set high [snap_down [expr {$pmos_top - $width_p - $reach}]]
+    }
+    return [expr {$high - $low >= [dict get $crossing room] - 1e-9}]
+}
+
+# One row of a stage broken before each crossing gate in turn, up to a
+# fixed count, as a choice {order_n order_p matches}; "" when nothing
+# changes.
+proc ::gusset::separate_crossings {order_n order_p crossing type} {
+    set changed 0
+    for {set round 0} {$round < 4} {incr round} {
+        set found [crossings $order_n $order_p $crossing]
+        if {![llength $found]} break
+        set column [lindex $found 0 0]
+        set order [expr {$type eq "n" ? $order_n : $order_p}]
+        set gate_column 1
+        set index 0
+        foreach step $order {
+            if {[llength $step] && $gate_column == $column} break
+            incr gate_column 2
+            incr index
+        }
+        set order [linsert $order $index {}]
+        if {$type eq "n"} {set order_n $order} else {set order_p $order}
+        set changed 1
+    }
+    if {!$changed} {return ""}
+    return [list $order_n $order_p [gate_matches $order_n $order_p]]
+}
+
+proc ::gusset::placement_cost {options choice heavy {crossing {}}} {
     set rows [dict create n {} p {}]
     set start 0
     set matches 0
+    set crossed 0
     foreach choices $options index $choice {
         lassign [lindex $choices $index] order_n order_p match
         lassign [row_slots $order_n $start] slots_n stop_n
@@ -244,7 +374,34 @@ proc ::gusset::placement_cost {options choice heavy} {
         dict set rows p [concat [dict get $rows p] $slots_p]
         set start [expr {max($stop_n, $stop_p) + 2}]
         incr matches $match
+        incr crossed [llength [crossings $order_n $order_p $crossing]]
     }
     lassign [span_cost {} [concat [dict get $rows n] [dict get $rows p]] $heavy] spans
-    return [list [expr {$spans + $start - 3 * $matches}] $rows]
+    set twisted [expr {[dict exists $crossing twists] ? [twists $rows] : 0}]
+    return [list [expr {$spans + $start - 3 * $matches + 40 * $crossed + 8 * $twisted}] $rows]
+}
+
+# Pairs of nets whose NMOS and PMOS contacts lie in opposite orders, so
+# that their wires from row to row cross.
+proc ::gusset::twists {rows} {
+    set first [dict create]
+    foreach type {n p} {
+        foreach slot [dict get $rows $type] {
+            lassign $slot kind column net
+            if {$kind ne "contact" || $net in {VDD VSS} || [dict exists $first $net,$type]} continue
+            dict set first $net,$type $column
+        }
+    }
+    set nets [lsort -unique [lmap key [dict keys $first] {lindex [split $key ,] 0}]]
+    set both [lmap net $nets {expr {[dict exists $first $net,n] && [dict exists $first $net,p] ? $net : [continue]}}]
+    set count 0
+    foreach a $both {
+        foreach b $both {
+            if {$a >= $b} continue
+            set dn [expr {[dict get $first $a,n] - [dict get $first $b,n]}]
+            set dp [expr {[dict get $first $a,p] - [dict get $first $b,p]}]
+            if {$dn * $dp < 0} {incr count}
+        }
+    }
+    return $count
 }

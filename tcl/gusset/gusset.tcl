@@ -8,7 +8,7 @@ namespace eval ::gusset {
     variable characterise [file join [file dirname [file dirname $home]] characterise]
 }
 
-foreach part {rules template netlist stage verilog euler route clock synth chain views tile floorplan schematic
+foreach part {rules template netlist stage verilog euler fingers route clock synth chain views tile floorplan schematic
         liberty libview} {
     set path [file join $::gusset::home $part.tcl]
     if {[file exists $path]} {

@@ -213,11 +213,18 @@ proc ::gusset::netlist_device {words where ports} {
     set width [spice_um [dict get $params w] $where]
     set length [spice_um [dict get $params l] $where]
     set fingers 1
+    set finger_key nf
     foreach key {nf ng} {
-        if {[dict exists $params $key]} {set fingers [dict get $params $key]}
+        if {[dict exists $params $key]} {
+            if {$finger_key eq "nf" && [dict exists $params nf] && $key eq "ng" && [dict get $params nf] ne [dict get $params ng]} {
+                error "$where: device $name has nf=[dict get $params nf] and ng=[dict get $params ng]; give one finger count"
+            }
+            set fingers [dict get $params $key]
+            set finger_key $key
+        }
     }
     set multiplier [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-    foreach {key value} [list nf $fingers m $multiplier] {
+    foreach {key value} [list $finger_key $fingers m $multiplier] {
         if {![string is integer -strict $value] || $value < 1} {
             error "$where: device $name has $key=$value; a whole number of at least 1 is needed"
         }

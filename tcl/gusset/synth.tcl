@@ -2,15 +2,21 @@
 
 namespace eval ::gusset {
     variable kit ""
-    variable synth_extra_sites 1
+    variable synth_extra_sites 2
     variable synth_shifts 3
-    # route orders for one cell over all its placements and passes
+    # device orders tried, best first, before a wider cell
+    variable synth_placements 3
+    # route orders for one cell over all its placements and passes, in
+    # each phase, and for one layout in the first and the second phase
     variable synth_order_budget 160
+    variable synth_layout_orders {24 8}
     # access spots tried, each with the wiring in its way routed again
     variable synth_ripup_tries 6
     # first column layout tried; tests set it to draw an aligned layout
     variable synth_first_layout 0
     variable orders_used 0
+    # 1 in the second phase, where gate pads stay short and free the gap
+    variable separate 0
 }
 
 proc ::gusset::um {value} {
@@ -52,109 +58,149 @@ proc ::gusset::command_synth {args} {
 
 # Columns, geometry rows and the routed wiring, all in um.
 proc ::gusset::synth_plan {netlist template} {
-    set pitch [dict get $template pitch]
-    set site [dict get $template site]
-    set step [dict get $template column]
-    foreach device [dict get $netlist devices] {
-        if {abs([dict get $device l] - [rule Gat_a]) > 1e-9} {
-            error "[dict get $device where]: device [dict get $device name] has l=[dict get $device l] um; only l=[rule Gat_a] um fits the column grid"
-        }
-        set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
-        if {[dict get $device w] < $narrowest - 1e-9} {
-            error "[dict get $device where]: device [dict get $device name] has w=[dict get $device w] um; a contacted device needs at least $narrowest um (Cnt_a + 2 Cnt_c)"
-        }
-        if {[dict get $device nf] != 1 || [dict get $device m] != 1} {
-            error "[dict get $device where]: device [dict get $device name] has fingers or m; draw them as separate devices"
-        }
-    }
+    # fingers
+    dict set netlist devices [finger_devices $netlist $template]
 
-    # stages and columns
+    # stages
     set stages [stages_of [dict get $netlist devices]]
-    set rows [place_columns $stages [dict get $netlist notes dynamic]]
-
-    lassign [column_offsets $rows $step] offsets last_offset
+    set crossing [dict create \
+        nmos_bottom [dict get $template nmos_bottom] pmos_top [dict get $template pmos_top] \
+        reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}] \
+        room [expr {max([rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]]
     set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
-    set width_needed [expr {2 * $margin + $last_offset}]
-    set sites [expr {int(ceil($width_needed / $site - 1e-6))}]
 
-    # device widths against the template
-    set nmos_room [expr {[dict get $template nmos_top] - [dict get $template nmos_bottom]}]
-    set pmos_room [expr {[dict get $template pmos_top] - [dict get $template pmos_bottom]}]
-    set nmos_widest 0
-    set pmos_widest 0
-    foreach device [dict get $netlist devices] {
-        if {[dict get $device type] eq "n"} {
-            set nmos_widest [expr {max($nmos_widest, [dict get $device w])}]
-        } else {
-            set pmos_widest [expr {max($pmos_widest, [dict get $device w])}]
-        }
+    # Try each placement's best column layouts at their least width, then
+    # all of them one site wider, and keep the first one that routes. Two
+    # gate contacts stacked in one column leave little room for wiring, so
+    # when nothing routes, the placements are made again with every such
+    # column broken apart and a cost for nets whose wires from row to row
+    # cross, and routed with no preferred direction on either layer and
+    # with gate pads of the least height, so that pins find the gap free.
+    set against $route::against
+    try {
+        return [synth_phases $netlist $template $stages $crossing $margin]
+    } finally {
+        set route::against $against
+        set ::gusset::separate 0
     }
-    if {$nmos_widest > $nmos_room + 1e-9} {
-        error "gusset synth: NMOS width $nmos_widest um exceeds the template's [fmt $nmos_room] um"
-    }
-    if {$pmos_widest > $pmos_room + 1e-9} {
-        error "gusset synth: PMOS width $pmos_widest um exceeds the template's [fmt $pmos_room] um"
-    }
-
-    # Try the best column layouts at their least width, then each one site
-    # wider, and keep the first one that routes.
-    set layouts [column_layouts $netlist $template $rows $offsets $last_offset $margin $site]
-    set layouts [lrange $layouts $::gusset::synth_first_layout end]
-    set failures {}
-    set tried 0
-    set ::gusset::orders_used 0
-    for {set extra 0} {$extra <= $::gusset::synth_extra_sites} {incr extra} {
-        foreach layout $layouts {
-            lassign $layout phase shifted used plain
-            set width_sites [expr {int(ceil((2 * $margin + $used) / $site - 1e-6)) + $extra}]
-            set width [expr {$width_sites * $site}]
-            set x_left [layout_left $phase $plain $used $width $margin $site]
-            if {$x_left eq ""} continue
-            incr tried
-            set plan [synth_geometry $netlist $template $rows $shifted $stages $width $x_left]
-            if {![catch {synth_route $netlist $template $plan} result]} {
-                dict set result attempts [list $tried $extra $::gusset::orders_used]
-                return $result
-            }
-            puts "gusset synth: placement $tried ([fmt $width] um wide) does not route: $result"
-            lappend failures $result
-            if {$::gusset::orders_used >= $::gusset::synth_order_budget} break
-        }
-    }
-    if {![llength $failures]} {
-        error "gusset synth: no column layout fits [expr {$sites + $::gusset::synth_extra_sites}] sites"
-    }
-    error "[lindex $failures end] (placements tried: $tried, up to $::gusset::synth_extra_sites sites wider, route orders used: $::gusset::orders_used of $::gusset::synth_order_budget)"
 }
 
-# Offset of every slot from the first column: a column step inside a
-# chain, and exactly Act_b of Activ between the contacts of a break.
+# The placements of both phases, each layout of each, as plans to route.
+proc ::gusset::synth_phases {netlist template stages crossing margin} {
+    set site [dict get $template site]
+    set step [dict get $template column]
+    set failures {}
+    set tried 0
+    set used {}
+    foreach separate {0 1} {
+        set ::gusset::separate $separate
+        if {$separate} {
+            dict set crossing room 1e9
+            dict set crossing twists 1
+            set route::against 1.0
+        }
+        set placements [column_placements $stages [dict get $netlist notes dynamic] $crossing $::gusset::synth_placements]
+        set ::gusset::orders_used 0
+        for {set extra 0} {$extra <= $::gusset::synth_extra_sites} {incr extra} {
+            set number 0
+            foreach rows $placements {
+                incr number
+                lassign [column_offsets $rows $step] offsets last_offset
+                set layouts [column_layouts $netlist $template $rows $offsets $last_offset $margin $site]
+                set layouts [lrange $layouts $::gusset::synth_first_layout end]
+                foreach layout $layouts {
+                    lassign $layout phase shifted span plain
+                    set width_sites [expr {int(ceil((2 * $margin + $span) / $site - 1e-6)) + $extra}]
+                    set width [expr {$width_sites * $site}]
+                    set x_left [layout_left $phase $plain $span $width $margin $site]
+                    if {$x_left eq ""} continue
+                    incr tried
+                    if {[catch {synth_geometry $netlist $template $rows $shifted $stages $width $x_left} plan]} {
+                        set message $plan
+                    } elseif {[catch {synth_route $netlist $template $plan} message]} {
+                    } else {
+                        dict set message attempts [list $tried $number $extra $::gusset::orders_used $separate]
+                        return $message
+                    }
+                    puts "gusset synth: [expr {$separate ? "separated, " : ""}]placement $number, layout $tried ([fmt $width] um wide) fails: $message"
+                    lappend failures $message
+                    if {$::gusset::orders_used >= $::gusset::synth_order_budget} break
+                }
+                if {$::gusset::orders_used >= $::gusset::synth_order_budget} break
+            }
+        }
+        lappend used $::gusset::orders_used
+    }
+    if {![llength $failures]} {
+        error "gusset synth: no column layout fits its width"
+    }
+    # name the last net or pin that failed rather than the spent budget
+    set named [lsearch -all -inline -not -glob $failures "*budget of*"]
+    set last [lindex [expr {[llength $named] ? $named : $failures} ] end]
+    error "$last (phases: 2, placements: up to $::gusset::synth_placements in each, layouts tried: $tried, up to $::gusset::synth_extra_sites sites wider, route orders used: [lindex $used 0] and [lindex $used 1] of $::gusset::synth_order_budget in each phase)"
+}
+
+# Offset of every slot from the first column. A gate sits its own
+# contact-to-gate distance from the contact beside it, which follows its
+# length, and the contacts of a break are exactly Act_b of Activ apart or
+# further. Rows that chain through a column keep their own offsets; a row
+# that starts or breaks there moves up to the row furthest on, so that the
+# rows stay aligned after every break.
 proc ::gusset::column_offsets {rows step} {
     set break_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_c] + [rule Act_b]}]
-    set offsets [dict create n {} p {}]
-    set last_offset 0.0
+    set columns {}
     foreach type {n p} {
-        set previous ""
-        set offset 0.0
-        foreach slot [dict get $rows $type] {
-            lassign $slot kind column
-            if {$previous ne ""} {
-                lassign $previous previous_kind previous_column
-                set delta [expr {$column - $previous_column}]
-                if {$kind eq "contact" && $previous_kind eq "contact"} {
-                    set offset [expr {$offset + $break_pitch + ($delta - 2) * $step}]
-                } else {
-                    set offset [expr {$offset + $delta * $step}]
-                }
-            } else {
-                set offset [expr {$column * $step}]
-            }
-            dict lappend offsets $type $offset
-            set previous $slot
-            set last_offset [expr {max($last_offset, $offset)}]
-        }
+        foreach slot [dict get $rows $type] {lappend columns [lindex $slot 1]}
     }
-    return [list $offsets $last_offset]
+    set offsets [dict create n {} p {}]
+    set previous [dict create n "" p ""]
+    set last_column ""
+    set last_offset 0.0
+    foreach column [lsort -integer -unique $columns] {
+        # demands of each row at this column
+        set demands [dict create]
+        foreach type {n p} {
+            set slot [lsearch -inline -index 1 -integer [dict get $rows $type] $column]
+            if {$slot eq ""} continue
+            set kind [lindex $slot 0]
+            set before [dict get $previous $type]
+            if {$before eq ""} {
+                set rigid 0
+                set demand [expr {$last_column eq "" ? $column * $step : $last_offset + ($column - $last_column) * $step}]
+            } else {
+                lassign $before before_slot before_offset
+                lassign $before_slot before_kind before_column
+                set rigid 1
+                if {$kind eq "gate"} {
+                    set demand [expr {$before_offset + [contact_gate [dict get [lindex $slot 2] l]]}]
+                } elseif {$before_kind eq "gate"} {
+                    set demand [expr {$before_offset + [contact_gate [dict get [lindex $before_slot 2] l]]}]
+                } else {
+                    set rigid 0
+                    set demand [expr {$before_offset + $break_pitch + ($column - $before_column - 2) * $step}]
+                }
+            }
+            dict set demands $type [list $slot $demand $rigid]
+        }
+
+        # free slots move up to the furthest demand
+        set furthest [tcl::mathfunc::max {*}[lmap {type entry} $demands {lindex $entry 1}]]
+        dict for {type entry} $demands {
+            lassign $entry slot demand rigid
+            set offset [expr {round(($rigid ? $demand : $furthest) * 1e4) / 1e4}]
+            dict lappend offsets $type $offset
+            dict set previous $type [list $slot $offset]
+        }
+        set last_column $column
+        set last_offset $furthest
+    }
+    set last [tcl::mathfunc::max 0.0 {*}[dict get $offsets n] {*}[dict get $offsets p]]
+    return [list $offsets $last]
+}
+
+# Distance from a gate's centre to the centre of a contact beside it.
+proc ::gusset::contact_gate {length} {
+    return [expr {[rule Cnt_a] / 2.0 + [rule Cnt_f] + $length / 2.0}]
 }
 
 # First column's x for a layout of a span in a cell width, or "" when it
@@ -328,22 +374,33 @@ proc ::gusset::synth_geometry {netlist template rows offsets stages width x_left
             } else {
                 set device [lindex $slot 2]
                 lappend devices [list $type $column $x $device]
-                dict lappend gates $column [list $type [dict get $device g] [dict get $device w] $x]
+                dict lappend gates $column [list $type [dict get $device g] [dict get $device w] $x [dict get $device l]]
             }
         }
     }
 
     # Gate contacts hug their own devices, so that pin tracks stay free
-    # in the middle of the gap. A column whose NMOS and PMOS gates differ
-    # gets two contacts.
+    # in the middle of the gap. A column whose rows differ in gate net, or
+    # whose gates lie too far apart for one pad, gets two contacts.
     set gate_contacts {}
     set polys {}
+    set grid [rule grid]
+
+    # a gate contact in the clock band, below the NMOS, clear of the ptap strip
+    set band_y [snap_down [expr {$nmos_bottom - [rule Gat_d] - $poly_pad / 2.0}]]
+    set tap_pad [expr {[dict get $template ptap_y] + ([rule V1_a] + 2 * [rule V1_c]) / 2.0}]
+    if {$band_y - $poly_pad / 2.0 < [dict get $template ptap_top] + [rule Gat_d] - 1e-9
+            || $band_y - [rule Cnt_a] / 2.0 - [rule M1_c1] < $tap_pad + [rule M1_b] - 1e-9} {
+        set band_y ""
+    }
     dict for {column entries} $gates {
-        set x [lindex $entries 0 3]
         set nets [lsort -unique [lmap entry $entries {lindex $entry 1}]]
         set near [dict create]
+        set edge [dict create]
+        set xs [dict create]
         foreach entry $entries {
-            lassign $entry type net device_width
+            lassign $entry type net device_width x length
+            dict set xs $type [expr {$grid * round($x / $grid)}]
             if {$type eq "n"} {
                 dict set near n [snap_up [expr {$nmos_bottom + $device_width + $contact_reach}]]
                 dict set edge n [expr {$nmos_bottom + $device_width}]
@@ -352,31 +409,87 @@ proc ::gusset::synth_geometry {netlist template rows offsets stages width x_left
                 dict set edge p [expr {$pmos_top - $device_width}]
             }
         }
-        if {[llength $nets] == 1} {
-            set side [expr {[dict exists $near n] ? "n" : "p"}]
+        set side [expr {[dict exists $near n] ? "n" : "p"}]
+        set shared [expr {[llength $nets] == 1}]
+        foreach entry $entries {
+            lassign $entry type net device_width x length
+            # one shape holds the other, pad in gate or gate in pad
+            if {abs($x - [dict get $xs $side]) > abs($poly_pad - $length) / 2.0 + 1e-9} {set shared 0}
+        }
+        if {$shared} {
             set y [dict get $near $side]
-            lappend gate_contacts [list $x $y [lindex $nets 0] $side]
-            foreach type [dict keys $edge] {
-                lappend polys [list $x [dict get $edge $type] $y]
+            lappend gate_contacts [list [dict get $xs $side] $y [lindex $nets 0] $side]
+            foreach entry $entries {
+                lassign $entry type net device_width x length
+                lappend polys [list $x [dict get $edge $type] $y $length $net]
             }
         } else {
             set room [expr {max($poly_pad + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]
-            if {[dict get $near p] - [dict get $near n] < $room - 1e-9} {
-                error "gusset synth: gate column at x [fmt $x] has NMOS and PMOS gates on different nets, and its two contacts need [fmt $room] um where [fmt [expr {[dict get $near p] - [dict get $near n]}]] um is left"
+            set left [expr {[dict get $near p] - [dict get $near n]}]
+            if {$left < $room - 1e-9} {
+                if {[dict get $netlist notes clock] eq "" && $band_y ne "" && ![rail_beside $contacts [dict get $xs n]]} {
+                    # a cell without a clock takes the NMOS contact below its device
+                    dict set near n $band_y
+                } else {
+                    if {[llength $nets] > 1} {
+                        set cause "carries [join $nets { and }]"
+                    } else {
+                        set cause "has gates of $nets [fmt [expr {abs([dict get $xs n] - [dict get $xs p])}]] um apart in x, too far for one gate contact"
+                    }
+                    error "gusset synth: gate column at x [fmt [dict get $xs n]] $cause, and its two gate contacts need [fmt $room] um between them where [fmt $left] um is left in the [dict get $template gap_height] um gap[expr {[dict get $netlist notes clock] eq "" ? ", and the clock band has no room" : ""}]"
+                }
             }
             # the two pads face each other, so neither is lengthened
             foreach entry $entries {
-                set type [lindex $entry 0]
-                lappend gate_contacts [list $x [dict get $near $type] [lindex $entry 1] $type plain]
-                lappend polys [list $x [dict get $edge $type] [dict get $near $type]]
+                lassign $entry type net device_width x length
+                lappend gate_contacts [list [dict get $xs $type] [dict get $near $type] $net $type plain]
+                lappend polys [list $x [dict get $edge $type] [dict get $near $type] $length $net]
             }
         }
-        unset edge
     }
+
+    poly_clearance $gate_contacts $polys [expr {$poly_pad / 2.0}]
 
     return [dict create width $width height $pitch x_left $x_left step $step \
         devices $devices contacts $contacts gate_contacts $gate_contacts polys $polys \
         stages $stages]
+}
+
+# Whether an NMOS contact on VSS lies so close to x that a gate contact
+# in the clock band would cut its Metal1 off from the rail.
+proc ::gusset::rail_beside {contacts x} {
+    set reach [expr {[rule Cnt_a] / 2.0 + [rule M1_c1] + [rule M1_b] + [rule M1_a] / 2.0}]
+    foreach contact $contacts {
+        lassign $contact type column contact_x y1 y2 net
+        if {$type eq "n" && $net eq "VSS" && abs($contact_x - $x) < $reach - 1e-6} {return 1}
+    }
+    return 0
+}
+
+# Gate pads and poly of different nets keep Gat_b apart, which rows whose
+# gates lie at different x can break between neighbouring columns.
+proc ::gusset::poly_clearance {gate_contacts polys pad_half} {
+    set shapes {}
+    foreach pad $gate_contacts {
+        lassign $pad x y net
+        lappend shapes [list [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}] $net]
+    }
+    foreach poly $polys {
+        lassign $poly x y1 y2 length net
+        lappend shapes [list [expr {$x - $length / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $length / 2.0}] [expr {max($y1, $y2)}] $net]
+    }
+    foreach a $shapes {
+        lassign $a ax1 ay1 ax2 ay2 anet
+        foreach b $shapes {
+            lassign $b bx1 by1 bx2 by2 bnet
+            if {$anet eq $bnet} continue
+            set gap [expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2)}]
+            if {$gap < [rule Gat_b] - 1e-6} {
+                error [format "gusset synth: gate poly of %s at x %.3f and of %s at x %.3f are %.3f um apart, under Gat_b %.3f um" \
+                    $anet [expr {($ax1 + $ax2) / 2.0}] $bnet [expr {($bx1 + $bx2) / 2.0}] $gap [rule Gat_b]]
+            }
+        }
+    }
 }
 
 # Pins first, then every net on Metal1 and Metal2.
@@ -866,7 +979,7 @@ proc ::gusset::synth_route_pass {netlist template plan layers special {reserve {
     set pad_length [snap_up [expr {max([rule Cnt_a], [rule M1_d] / (2 * $contact_half))}]]
     foreach pad [dict get $plan gate_contacts] {
         lassign $pad x y net side shape
-        if {$shape eq "plain" || $net eq $clock_net} {
+        if {$shape eq "plain" || $net eq $clock_net || $::gusset::separate} {
             set y1 [expr {$y - $pad_half_y}]
             set y2 [expr {$y + $pad_half_y}]
         } elseif {$side eq "n"} {
@@ -970,22 +1083,20 @@ proc ::gusset::synth_route_pass {netlist template plan layers special {reserve {
     }
     lappend order VSS VDD
     set orders [list $order]
-    for {set attempt 1} {$attempt <= 24} {incr attempt} {
+    set attempts [lindex $::gusset::synth_layout_orders $::gusset::separate]
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
         if {$attempt > 1} {
             route::restore $base
         }
         if {[incr ::gusset::orders_used] > $::gusset::synth_order_budget} {
             error "gusset synth: the cell's budget of $::gusset::synth_order_budget route orders is spent ([expr {$attempt - 1}] in this placement)"
         }
-        set failed ""
-        foreach net $order {
-            if {![dict exists $terminals $net]} continue
-            if {![route::connect $net [dict get $terminals $net]]} {
-                set failed $net
-                break
-            }
-        }
+        set failed [route_order $order $terminals]
         if {$failed eq ""} break
+        # a net that finds no path when routed first never will
+        if {$failed eq [lindex [lmap net $order {expr {[dict exists $terminals $net] ? $net : [continue]}}] 0]} {
+            error "gusset synth: net $failed cannot be routed, not even before every other net (orders tried: [llength $orders])"
+        }
         set order [concat [list $failed] [lsearch -all -inline -exact -not $order $failed]]
         if {$order in $orders} {
             set index [lsearch -exact $order $failed]
@@ -1074,6 +1185,15 @@ proc ::gusset::synth_route_pass {netlist template plan layers special {reserve {
     return $plan
 }
 
+# Route the nets in order; returns the net that failed, or "".
+proc ::gusset::route_order {order terminals} {
+    foreach net $order {
+        if {![dict exists $terminals $net]} continue
+        if {![route::connect $net [dict get $terminals $net]]} {return $net}
+    }
+    return ""
+}
+
 proc ::gusset::synth_draw {cell netlist template plan out} {
     set width [dict get $plan width]
     set height [dict get $plan height]
@@ -1117,11 +1237,11 @@ proc ::gusset::synth_draw {cell netlist template plan out} {
     select clear
 
     # gate poly and contacts
-    set poly_half [expr {[rule Gat_a] / 2.0}]
     set pad_half [expr {[rule Cnt_a] / 2.0 + [rule Cnt_d]}]
     set cut_half [expr {[rule Cnt_a] / 2.0}]
     foreach poly [dict get $plan polys] {
-        lassign $poly x y1 y2
+        lassign $poly x y1 y2 length
+        set poly_half [expr {$length / 2.0}]
         paint_rect poly [expr {$x - $poly_half}] [expr {min($y1, $y2)}] [expr {$x + $poly_half}] [expr {max($y1, $y2)}]
     }
     foreach pad [dict get $plan gate_contacts] {
@@ -1246,11 +1366,12 @@ proc ::gusset::synth_report {cell netlist template plan out seconds} {
     set width [dict get $plan width]
     set height [dict get $plan height]
     lappend lines "# generated by: gusset synth $cell [dict get $netlist path]"
-    lappend lines [format "cell %s: %.2f x %.2f um, %.2f um2, %d devices, %d sites" $cell $width $height \
-        [expr {$width * $height}] [llength [dict get $netlist devices]] [expr {int(round($width / [dict get $template site]))}]]
-    lassign [dict get $plan attempts] tried extra orders
-    set limit [expr {($::gusset::synth_shifts + 1) * ($::gusset::synth_extra_sites + 1)}]
-    lappend lines "routed at placement $tried of at most $limit, $extra sites above the least width, $orders of $::gusset::synth_order_budget route orders, up to $::gusset::synth_ripup_tries access spots tried for each pin"
+    lappend lines [format "cell %s: %.2f x %.2f um, %.2f um2, %d devices drawn as %d transistors, %d sites" $cell $width $height \
+        [expr {$width * $height}] [llength [dict get $netlist devices]] [llength [dict get $plan devices]] \
+        [expr {int(round($width / [dict get $template site]))}]]
+    lassign [dict get $plan attempts] tried placement extra orders separate
+    set limit [expr {2 * $::gusset::synth_placements * ($::gusset::synth_shifts + 1) * ($::gusset::synth_extra_sites + 1)}]
+    lappend lines "routed in phase [expr {$separate + 1}] of 2 at layout $tried of at most $limit, device order $placement of up to $::gusset::synth_placements, $extra of up to $::gusset::synth_extra_sites sites above the least width, $orders of the phase's $::gusset::synth_order_budget route orders, up to $::gusset::synth_ripup_tries access spots tried for each pin"
     dict for {port spot} [dict get $plan access] {
         lassign $spot x y rects how
         set escape [lindex $rects 1]
