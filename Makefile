@@ -4,17 +4,24 @@ KIT ?= $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := gs_dfftspc_r_x1 gs_nlatch_nand2_x1 gs_platch_nor2_x1 gs_mux2_x1 gs_xor2_x1
+SYNTH_CASES := gs_case_inv_x2 gs_case_inv_x4 gs_case_buf_x2 gs_case_inv_fold gs_case_nand2 gs_case_nand3 gs_case_nor2 \
+	gs_case_nor3 gs_case_aoi21 gs_case_aoi22 gs_case_oai21 gs_case_xnor2 gs_case_mux2_tg gs_case_latch_tg \
+	gs_case_dff_tg gs_case_inv_long gs_case_nand2_long gs_case_nand2_mixed
 BUILD ?= build
 TIMED := tclsh flow/timed.tcl
 # Magic echoes every box move
 QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
-.PHONY: all cells layout block block-extract extract lib liberty template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
+.PHONY: all cells synth-cases layout block block-extract extract lib liberty template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
 
 all: cells block lib
 
 cells:
 	@$(TIMED) $(QUIET) cells env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(CELLS)" GUSSET_OUT=$(BUILD) $(MAGIC) flow/cells.tcl
+
+# the synth topology cases, each with its layout and abstract (build/synth_cases)
+synth-cases:
+	@$(TIMED) $(QUIET) synth-cases env GUSSET_KIT=$(KIT) GUSSET_CELLS="$(SYNTH_CASES)" GUSSET_SOURCE=tests/cases/synth GUSSET_OUT=build/synth_cases $(MAGIC) flow/cases.tcl
 
 # the layout alone, with no views: make layout CELLS=gs_dfftspc_r_x1
 layout:
@@ -86,7 +93,10 @@ unit: block lib
 signoff:
 	@$(TIMED) signoff signoff run signoff/gusset.toml
 
+# the synth cases are judged on drc and lvs alone
 test: unit
+	@$(MAKE) --no-print-directory synth-cases
+	@$(TIMED) signoff-cases signoff run signoff/synth_cases.toml --only drc,lvs
 	@$(MAKE) --no-print-directory signoff
 
 clean:

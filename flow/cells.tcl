@@ -1,13 +1,6 @@
 # cell build session
-lappend auto_path [file join [pwd] tcl]
-package require gusset
+source flow/settings.tcl
 
-# read settings from the environment
-set kit $env(GUSSET_KIT)
-set cells $env(GUSSET_CELLS)
-set template [expr {[info exists env(GUSSET_TEMPLATE)] ? $env(GUSSET_TEMPLATE) : "template/slice.tcl"}]
-set out [expr {[info exists env(GUSSET_OUT)] ? $env(GUSSET_OUT) : "build"}]
-set source [expr {[info exists env(GUSSET_SOURCE)] ? $env(GUSSET_SOURCE) : "cells"}]
 # views written after each layout; "" for the layout alone
 set views [expr {[info exists env(GUSSET_VIEWS)] ? $env(GUSSET_VIEWS) : "lef verilog"}]
 
