@@ -6,7 +6,9 @@ reading of the plan, V1 to V11 in a review of the first synthesiser against the 
 in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
 X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
 review of that work, Z1 to Z5 in a trial of the drawn cells in OpenROAD, and K1 to K11 in a
-review of ``gusset tile`` and the routed block, and L1 to L10 in a review of the characteriser.
+review of ``gusset tile`` and the routed block, L1 to L10 in a review of the characteriser, N1 to
+N4 in trying synth on netlists written elsewhere, and M1 to M12 in a review of the synthesiser's
+generalisation (fingers, lengths, crossing columns and retries) and its first sign-off (M12).
 The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
 test or run that covers it. A finding whose part is not built yet names the part that will cover it.
@@ -176,9 +178,11 @@ test or run that covers it. A finding whose part is not built yet names the part
    * - V7
      - The NWell edge splits the device height at a fixed share, and fingers are refused.
      - cell fails
-     - None yet. The share is recorded in the template's first line.
-     - ``tests/magic.tcl`` magic-3.5 and magic-3.6; ``miss:template:nwell-share``,
-       ``miss:synth:fingers``.
+     - A device wider than its band is folded into the fewest fingers that fit, and ng and m are
+       drawn as fingers (see N1). The share stays fixed and is recorded in the template's first
+       line.
+     - ``tests/magic.tcl`` magic-3.5 and magic-3.6 (kit DRC); ``tests/fingers.test`` fingers-1
+       and fingers-2.
    * - V8
      - The ntap1 strip stopped 0.24 um inside each side, so abutted strips never closed a ring.
      - false figures
@@ -218,7 +222,11 @@ test or run that covers it. A finding whose part is not built yet names the part
        Act_b. Where one row breaks and the other does not, a gate column gets two x values, and
        Act_b 0.22 gives Gat.d.
      - cell fails with changed rules
-     - None yet.
+     - A row that breaks moves up to the row furthest on, so the rows align again after every
+       break. Where Act_b makes a break longer than two column steps, the other row's gates stay
+       behind by the excess, and each poly is drawn at its own device under one gate contact. The
+       register, the XOR and the multiplexer rebuilt with Act_b 0.22 are clean in the kit's DRC,
+       but none of their best placements has such a column, so that drawing is not yet proven.
      - ``tests/synth.test`` synth-4.0.205 and synth-4.0.22; ``miss:synth:row-breaks``.
    * - W4
      - The template checker passed a port label whose pin shape was gone as an inner node, and did
@@ -551,3 +559,112 @@ test or run that covers it. A finding whose part is not built yet names the part
      - rebuilt fails
      - Six significant digits, in exponent form where needed.
      - ``tests/characterise.test`` characterise-8.7; signoff rebuilt.
+   * - N1
+     - A device with ng or m above 1, or wider than its band (a 1.1 um NMOS), was refused.
+     - cell fails
+     - Each device becomes fingers that add up exactly to its width, folded into the fewest that
+       fit the band, some one step wider where equal ones would be off the step
+       (``doc/synth.md``). Fingers of two widths get a break between them. The step is 10 nm, not
+       the 5 nm grid, because the kit's generator draws w = 0.665 um as 0.67 um (M12).
+     - ``tests/fingers.test`` fingers-1 and fingers-2; ``tests/magic.tcl`` magic-3.5 and 3.6 (kit
+       DRC); synth cases gs_case_inv_x2, inv_x4, inv_fold and buf_x2 (signoff drc and lvs).
+   * - N2
+     - A device with l = 0.15 um was refused.
+     - cell fails
+     - A gate sits Cnt_a/2 + Cnt_f + l/2 from its contacts, each row keeps its own pitch along a
+       path, and a row that breaks moves up to the other. Gates of one column at different x share
+       one gate contact where one shape holds the other.
+     - ``tests/fingers.test`` fingers-3; synth cases gs_case_inv_long, nand2_long and nand2_mixed.
+   * - N3
+     - Where a column carries different gates in its two rows (transmission-gate multiplexer, latch
+       loop, master-slave register), two stacked gate contacts need 0.92 um in a 0.62 um gap, and
+       the cell did not route.
+     - cell fails
+     - The placement pays heavily for such a column and also tries a break in either row before the
+       gate; a cell without a clock may put the NMOS contact in the clock band; otherwise synth
+       aborts naming the column and the gap. The template records ``gap_height``.
+     - ``tests/fingers.test`` fingers-4 and fingers-5; ``tests/magic.tcl`` magic-3.2 and 3.10 (kit
+       DRC); synth cases gs_case_mux2_tg, latch_tg and dff_tg.
+   * - N4
+     - After a routing failure the router never tried another placement or a wider cell.
+     - cell fails
+     - Three placements in each of two phases, each at up to 2 sites wider, with the counts in the
+       cell report; the second phase breaks up columns of two gates, pays for crossing row-to-row
+       wires, routes with no preferred direction and keeps gate pads short.
+     - ``tests/magic.tcl`` magic-1.10; synth cases gs_case_aoi22 and gs_case_mux2_tg, which route
+       only in the second phase.
+   * - M1
+     - The router's preferred-direction cost stayed at the second phase's value after an abort, so
+       a later cell of the same session routed differently.
+     - cell fails
+     - The cost and the phase are restored in a ``finally`` clause.
+     - ``make synth-cases`` (one session for every case).
+   * - M2
+     - Three synth cases did not build.
+     - cell fails
+     - gs_case_aoi22 builds in the second phase two sites wider. The latch and register with
+       transmission gates are listed misses.
+     - ``make synth-cases``; ``miss:synth:gs_case_latch_tg``, ``miss:synth:gs_case_dff_tg``.
+   * - M3
+     - Fingers named MN1_1, MN1_2 clash with a device of the netlist named mn1_2, and Magic
+       changes the first instance instead of adding one, so a device goes missing.
+     - shorts
+     - A finger name that another device has aborts naming both lines.
+     - ``tests/fingers.test`` fingers-2.9.
+   * - M4
+     - A gate contact in the clock band sits under the strap's Metal2 keepout, so its net can only
+       leave on Metal1 round the end of the diffusion.
+     - cell fails
+     - None in the geometry. It routes where the cell has room beside its devices, which the
+       wider cells of the retries give.
+     - ``tests/magic.tcl`` magic-3.10 (routed and clean in the kit's DRC with 1.2 um beside the
+       devices).
+   * - M5
+     - Rows of different gate lengths drift apart, and an NMOS l = 0.2 um NAND2 put two gate pads
+       0.175 um apart, under Gat.b. Another abort named two nets for a column of one.
+     - check fails
+     - Every gate pad and poly line is checked against those of other nets for Gat_b before
+       routing, and a layout that fails is given up. The abort names the x offset when the column
+       carries one net.
+     - ``tests/fingers.test`` fingers-3.6 to 3.9; synth case gs_case_nand2_mixed.
+   * - M6
+     - The second phase could retry the first phase's placements.
+     - slow
+     - The second phase also routes with other costs and short gate pads, so a placement tried
+       twice is a different try; the report says which phase routed.
+     - the cell reports of ``make synth-cases``.
+   * - M7
+     - Placements that only swapped fingers of one device counted as distinct.
+     - slow
+     - Chain orders and placements are compared by device, not by finger name.
+     - ``tests/fingers.test`` fingers-4.6 and 4.7.
+   * - M8
+     - The abort named the spent route-order budget instead of the net that failed, and the report
+       did not say which phase's budget it counted.
+     - false figures
+     - The abort names the last net or pin that failed and gives both phases' counts.
+     - ``tests/magic.tcl`` magic-1.10.
+   * - M9
+     - Synthesis of some cases takes more than a minute.
+     - slow
+     - A net that fails when routed first ends its layout. The cases over a minute are listed.
+     - ``miss:synth:time``.
+   * - M10
+     - No limit on the count of fingers: m = 1000 drew 1000 devices.
+     - slow
+     - More than 32 fingers of one device abort naming the line.
+     - ``tests/fingers.test`` fingers-2.10 and 2.12.
+   * - M11
+     - nf and ng given together took ng silently, and the report counted netlist devices, not the
+       transistors drawn.
+     - cosmetic
+     - nf and ng that disagree abort naming the line; the report gives both counts.
+     - ``tests/fingers.test`` fingers-2.11.
+   * - M12
+     - The kit's Magic generator draws a device symmetric about its centre on the 5 nm grid, so
+       a 0.665 um finger came out 0.67 um tall, and its gate contact, placed for 0.665 um, broke
+       Gat.d and Cnt.e (signoff drc of gs_case_inv_x4). LVS passed, within its 1 %.
+     - cell fails
+     - Widths, finger widths and lengths go in steps of 10 nm; a netlist width or length off that
+       step aborts naming the line.
+     - ``tests/fingers.test`` fingers-1, 2.7 and 2.13; synth case gs_case_inv_x4.
