@@ -12,7 +12,7 @@ TIMED := tclsh flow/timed.tcl
 # Magic echoes every box move
 QUIET := --drop "^(Root cell box:|microns:|lambda:|internal:|\\s+width x height|\\s*$$)"
 
-.PHONY: all cells synth-cases layout block block-extract extract lib liberty template lef verilog chain pin-access divider divider-tt divider-ss test unit signoff clean
+.PHONY: all cells synth-cases cases layout block block-extract extract lib liberty template lef verilog chain pin-access divider divider-tt divider-ss test unit unit-checks signoff clean
 
 all: cells block lib
 
@@ -82,6 +82,9 @@ divider-tt divider-ss:
 	@$(TIMED) $@ tclsh bench/divider.tcl $(@:divider-%=%)
 
 unit: block lib
+	@$(MAKE) --no-print-directory unit-checks
+
+unit-checks:
 	@$(MAKE) --no-print-directory block-extract
 	@$(MAKE) --no-print-directory chain
 	@$(MAKE) --no-print-directory pin-access
@@ -93,10 +96,13 @@ unit: block lib
 signoff:
 	@$(TIMED) signoff signoff run signoff/gusset.toml
 
-# the synth cases are judged on drc and lvs alone
-test: unit
-	@$(MAKE) --no-print-directory synth-cases
+# the synth cases, judged on drc and lvs alone
+cases: synth-cases
 	@$(TIMED) signoff-cases signoff run signoff/synth_cases.toml --only drc,lvs
+
+# the central cells, their block and Liberty first, then the checks beside the synth cases
+test: block lib
+	@$(MAKE) --no-print-directory -j2 unit-checks cases
 	@$(MAKE) --no-print-directory signoff
 
 clean:
