@@ -616,9 +616,10 @@ test or run that covers it. A finding whose part is not built yet names the part
        leave on Metal1 round the end of the diffusion.
      - cell fails
      - None in the geometry. It routes where the cell has room beside its devices, which the
-       wider cells of the retries give.
+       wider cells of the retries give. The band is not used within 0.39 um of an NMOS contact on
+       VSS, whose Metal1 it cut off from the rail in gs_case_latch_tg.
      - ``tests/magic.tcl`` magic-3.10 (routed and clean in the kit's DRC with 1.2 um beside the
-       devices).
+       devices); ``tests/fingers.test`` fingers-5.3 and 5.4.
    * - M5
      - Rows of different gate lengths drift apart, and an NMOS l = 0.2 um NAND2 put two gate pads
        0.175 um apart, under Gat.b. Another abort named two nets for a column of one.

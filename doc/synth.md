@@ -51,7 +51,8 @@ that helps, so that transmission gates and latch loops share columns. A column w
 carry different gates and cannot stack their contacts costs as much as many columns of wire, and
 each such stage also gets placements with an Activ break in one row before that gate, which moves
 the two gates to columns of their own. In a cell without a clock, such a column may instead take
-its NMOS contact in the clock band below the NMOS (y 0.885 um in the stock template). That
+its NMOS contact in the clock band below the NMOS (y 0.885 um in the stock template), unless an
+NMOS contact on VSS lies within 0.39 um, whose Metal1 it would cut off from the rail. That
 contact's net leaves on Metal1 round the end of the diffusion, so it routes only where the cell has
 room beside its devices. When neither fits, synth aborts naming the column and the gap.
 
