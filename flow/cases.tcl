@@ -1,7 +1,6 @@
 # synth case build session
 source flow/settings.tcl
 
-
 if {[catch {gusset rules load $kit} message]} {
     puts stderr "gusset: $message"
     exit 1

@@ -193,9 +193,7 @@ test fingers-3.9 {a poly line beside another net's pad counts too} -body {
 
 # columns whose rows carry different gates
 
-set crossing [dict create nmos_bottom [dict get $template nmos_bottom] pmos_top [dict get $template pmos_top] \
-    reach [expr {[::gusset::rule Cnt_e] + [::gusset::rule Cnt_a] / 2.0}] \
-    room [expr {max([::gusset::rule Cnt_a] + 2 * [::gusset::rule Cnt_d] + [::gusset::rule Gat_b], [::gusset::rule Cnt_a] + [::gusset::rule M1_b])}]]
+set crossing [::gusset::gate_stack $template]
 
 # hand calculation: the gap between the bands is 2.685 - 2.065 = 0.62 um; two
 # contacts need Cnt_e + Cnt_a/2 = 0.22 um of reach each and 0.48 um between

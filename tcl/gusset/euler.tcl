@@ -75,8 +75,7 @@ proc ::gusset::chain_orders {devices keep} {
                 if {$step eq ""} {string cat |} else {
                     lassign $step index left right
                     set device [lindex $devices $index]
-                    list [expr {[dict exists $device parent] ? [dict get $device parent] : [dict get $device name]}] \
-                        [dict get $device w] $left $right
+                    list [device_owner $device] [dict get $device w] $left $right
                 }
             }]
             if {[llength $solutions] < $keep && $key ni $keys} {
@@ -286,11 +285,15 @@ proc ::gusset::rows_key {rows} {
         lmap slot [dict get $rows $type] {
             lassign $slot kind column item
             if {$kind eq "contact"} {set slot} else {
-                list gate $column [expr {[dict exists $item parent] ? [dict get $item parent] : [dict get $item name]}] \
-                    [dict get $item g] [dict get $item w] [dict get $item l]
+                list gate $column [device_owner $item] [dict get $item g] [dict get $item w] [dict get $item l]
             }
         }
     }]
+}
+
+# The netlist device that a finger belongs to.
+proc ::gusset::device_owner {device} {
+    return [expr {[dict exists $device parent] ? [dict get $device parent] : [dict get $device name]}]
 }
 
 proc ::gusset::gate_matches {order_n order_p} {
@@ -324,6 +327,14 @@ proc ::gusset::crossings {order_n order_p crossing} {
         }
     }
     return [lsort -integer -index 0 $result]
+}
+
+# The template's figures for stacking two gate contacts in one column:
+# each contact's reach from its device and the room between the two.
+proc ::gusset::gate_stack {template} {
+    return [dict create nmos_bottom [dict get $template nmos_bottom] pmos_top [dict get $template pmos_top] \
+        reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}] \
+        room [expr {max([rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]]
 }
 
 # Whether the gap between an NMOS and a PMOS of these widths holds two

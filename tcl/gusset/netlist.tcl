@@ -212,13 +212,13 @@ proc ::gusset::netlist_device {words where ports} {
     }
     set width [spice_um [dict get $params w] $where]
     set length [spice_um [dict get $params l] $where]
+    if {[dict exists $params nf] && [dict exists $params ng] && [dict get $params nf] ne [dict get $params ng]} {
+        error "$where: device $name has nf=[dict get $params nf] and ng=[dict get $params ng]; give one finger count"
+    }
     set fingers 1
     set finger_key nf
     foreach key {nf ng} {
         if {[dict exists $params $key]} {
-            if {$finger_key eq "nf" && [dict exists $params nf] && $key eq "ng" && [dict get $params nf] ne [dict get $params ng]} {
-                error "$where: device $name has nf=[dict get $params nf] and ng=[dict get $params ng]; give one finger count"
-            }
             set fingers [dict get $params $key]
             set finger_key $key
         }

@@ -63,10 +63,7 @@ proc ::gusset::synth_plan {netlist template} {
 
     # stages
     set stages [stages_of [dict get $netlist devices]]
-    set crossing [dict create \
-        nmos_bottom [dict get $template nmos_bottom] pmos_top [dict get $template pmos_top] \
-        reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}] \
-        room [expr {max([rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]]
+    set crossing [gate_stack $template]
     set margin [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule NW_c]}]
 
     # Try each placement's best column layouts at their least width, then
@@ -349,7 +346,8 @@ proc ::gusset::synth_geometry {netlist template rows offsets stages width x_left
     # gate contact reach
     set nmos_bottom [dict get $template nmos_bottom]
     set pmos_top [dict get $template pmos_top]
-    set contact_reach [expr {[rule Cnt_e] + [rule Cnt_a] / 2.0}]
+    set stack [gate_stack $template]
+    set contact_reach [dict get $stack reach]
     set poly_pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
 
     # devices, contacts and gates
@@ -424,7 +422,7 @@ proc ::gusset::synth_geometry {netlist template rows offsets stages width x_left
                 lappend polys [list $x [dict get $edge $type] $y $length $net]
             }
         } else {
-            set room [expr {max($poly_pad + [rule Gat_b], [rule Cnt_a] + [rule M1_b])}]
+            set room [dict get $stack room]
             set left [expr {[dict get $near p] - [dict get $near n]}]
             if {$left < $room - 1e-9} {
                 if {[dict get $netlist notes clock] eq "" && $band_y ne "" && ![rail_beside $contacts [dict get $xs n]]} {
