@@ -1,0 +1,179 @@
+# constraint testbench: latch setups and pulses over the load, the register's pulse for both data moves
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root bench constraints.tcl]
+set cases [file join $here cases constraints]
+set tables [file join $cases tables.lib]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {return $message}
+    return "no error"
+}
+
+# listed misses of the project, by key
+proc listed {key} {
+    set channel [open [file join $::root signoff pending]]
+    set text [read $channel]
+    close $channel
+    return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
+}
+
+# the verdict and the agreement
+
+test constraints-1.1 {a figure just past 5 % of the Liberty's is optimistic, one just short holds} {
+    list [verdict 105.1e-12 100e-12] [verdict 104.9e-12 100e-12] [verdict 60e-12 100e-12]
+} {optimistic holds holds}
+
+test constraints-1.2 {under 40 ps the 2 ps allowance sets the limit} {
+    list [verdict 22.1e-12 20e-12] [verdict 21.9e-12 20e-12]
+} {optimistic holds}
+
+test constraints-1.3 {agreement holds both ways, just inside and just past the tolerance} {
+    list [agrees 104.9e-12 100e-12] [agrees 95.1e-12 100e-12] [agrees 105.1e-12 100e-12] [agrees 94.9e-12 100e-12] \
+        [agrees -11e-12 -10e-12] [agrees -12.1e-12 -10e-12]
+} {1 1 0 0 1 0}
+
+proc result {cell check load needed liberty} {
+    dict create row [list $cell $check D 1 {} 1 $load] needed $needed liberty $liberty
+}
+
+test constraints-1.4 {the worst of a group is its greatest figure, in either order} {
+    set slow [result gs_dfftspc_r_x1 pulse 0.001 53.4e-12 53.0e-12]
+    set fast [result gs_dfftspc_r_x1 pulse 0.001 49.6e-12 53.0e-12]
+    set other [result gs_dfftspc_r_x1 pulse 0.004 56.4e-12 50.3e-12]
+    lmap order [list [list $slow $fast $other] [list $fast $slow $other]] {
+        lmap group [group_worst $order] {
+            list [dict get $group load] [format %.1f [expr {[dict get $group needed] * 1e12}]] [dict get $group agrees]
+        }
+    }
+} {{{0.001 53.4 1} {0.004 56.4 0}} {{0.001 53.4 1} {0.004 56.4 0}}}
+
+test constraints-1.5 {halving keeps the passing end} {
+    list [halve {0.0 1.0} 1] [halve {0.0 1.0} 0]
+} {{0.0 0.5} {0.5 1.0}}
+
+# reading the Liberty
+
+set library [::gusset::liberty_read $tables]
+
+test constraints-2.1 {a setup table with a load axis, at a load of its index and between two} {
+    set table [lindex [dict get [lindex [::gusset::liberty_groups [lindex [::gusset::liberty_groups \
+        [::gusset::liberty_cell $library gs_nlatch_nand2_x1] pin] 1] timing] 0] groups] 0]
+    set at {constrained_pin_transition 0.01 related_pin_transition 0.01}
+    lmap load {0.001 0.004 0.0025 0.016} {format %.2f [expr {[table_value $tables $library $table $at $load] * 1e12}]}
+} {62.00 110.00 86.00 302.00}
+
+test constraints-2.2 {a 3-axis table picks its row by both slews, in either order of unequal slews} {
+    set table [lindex [dict get [lindex [::gusset::liberty_groups [lindex [::gusset::liberty_groups \
+        [::gusset::liberty_cell $library gs_nlatch_nand2_x1] pin] 1] timing] 0] groups] 0]
+    lmap at {{constrained_pin_transition 0.3 related_pin_transition 0.01} {constrained_pin_transition 0.01 related_pin_transition 0.3}} {
+        format %.0f [expr {[table_value $tables $library $table $at 0.004] * 1e12}]
+    }
+} {80 310}
+
+test constraints-2.3 {the axes follow the template, clock slew first as well as second} {
+    set table [lindex [dict get [lindex [::gusset::liberty_groups [lindex [::gusset::liberty_groups \
+        [::gusset::liberty_cell $library gs_dfftspc_r_x1] pin] 0] timing] 0] groups] 0]
+    lmap at {{constrained_pin_transition 0.3 related_pin_transition 0.01} {constrained_pin_transition 0.01 related_pin_transition 0.3}} {
+        format %.0f [expr {[table_value $tables $library $table $at 0.001] * 1e12}]
+    }
+} {70 20}
+
+test constraints-2.4 {a table with no load axis gives one figure at every load} {
+    set row {gs_platch_nor2_x1 setup A 0 {B 0} 1 0.004}
+    list [format %.1f [expr {[liberty_figure $tables $library $row] * 1e12}]] \
+        [format %.1f [expr {[liberty_figure $tables $library [lreplace $row end end 0.016]] * 1e12}]]
+} {48.9 48.9}
+
+test constraints-2.5 {pulse widths with and without a load axis} {
+    list [format %.1f [expr {[liberty_figure $tables $library {gs_nlatch_nand2_x1 pulse A 1 {B 1} 0 0.004}] * 1e12}]] \
+        [format %.1f [expr {[liberty_figure $tables $library {gs_platch_nor2_x1 pulse A 0 {B 0} 1 0.004}] * 1e12}]]
+} {150.0 71.7}
+
+test constraints-2.6 {a load outside the index fails} -body {
+    liberty_figure $tables $library {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.032}
+} -returnCodes error -match glob -result {*load 0.032 pF lies outside the index 0.001, 0.004, 0.016}
+
+test constraints-2.7 {a slew that is no point of the index fails} -body {
+    set saved $slew
+    set slew 0.05
+    liberty_figure $tables $library {gs_platch_nor2_x1 setup A 0 {B 0} 1 0.001}
+} -cleanup {
+    set slew $saved
+} -returnCodes error -match glob -result {*0.05 is no point of constrained_pin_transition*}
+
+test constraints-2.8 {a check the cell does not state fails, naming it} -body {
+    liberty_figure $tables $library {gs_platch_nor2_x1 setup A 1 {B 0} 0 0.001}
+} -returnCodes error -result "$tables: cell gs_platch_nor2_x1 has no setup_rising rise_constraint on pin A"
+
+test constraints-2.9 {a cell the library does not hold fails} -body {
+    liberty_figure $tables $library {gs_mux2_x1 setup A 0 {} 1 0.001}
+} -returnCodes error -result "$tables has no cell gs_mux2_x1"
+
+test constraints-2.10 {a table entry that is no number fails, naming file and line} -body {
+    set path [file join $cases garbled.lib]
+    liberty_figure $path [::gusset::liberty_read $path] {gs_platch_nor2_x1 pulse A 0 {B 0} 1 0.001}
+} -returnCodes error -result "[file join $cases garbled.lib]:76: fall_constraint holds \"fast\", not a number"
+
+test constraints-2.11 {a missing Liberty file fails} -body {
+    ::gusset::liberty_read [file join $cases nonesuch.lib]
+} -returnCodes error -match glob -result {*nonesuch.lib is missing}
+
+# the levels and netlists that the runs take
+
+test constraints-3.1 {levels: a missing file fails} -body {
+    read_levels [file join $cases nonesuch.txt] tt
+} -returnCodes error -match glob -result {*nonesuch.txt is missing (make lib writes it)}
+
+test constraints-3.2 {levels: a line that is no number fails, naming file and line} -body {
+    read_levels [file join $cases garbled_levels.txt] tt
+} -returnCodes error -result "[file join $cases garbled_levels.txt]:3: cannot read \"tt Q 0.0000 high\""
+
+test constraints-3.3 {levels: the corner's line, and no line for another corner} -body {
+    list [read_levels [file join $cases levels.txt] ss] [failure {read_levels [file join $cases levels.txt] ff}]
+} -result [list {0.0607 1.0800} "[file join $cases levels.txt] has no line for Q at ff"]
+
+test constraints-3.4 {a missing extracted netlist fails} -body {
+    ::gusset::char::extracted_ports [file join $cases nonesuch.spice] gs_nlatch_nand2_x1
+} -returnCodes error -match glob -result {*nonesuch.spice is missing (signoff extract writes it)}
+
+# The bench on the extracted cells against the committed Liberty. A row
+# listed as a miss must still miss, so that its row leaves signoff/pending
+# once it is mended.
+foreach corner {tt ss} {
+    set results [measure $corner [file join $root lib gusset_$corner.lib] [file join $root build extracted] \
+        [file join $root build lib] [file join $root build test constraints $corner]]
+    foreach result $results {
+        say [report_line $result]
+    }
+    foreach cell {gs_nlatch_nand2_x1 gs_platch_nor2_x1 gs_dfftspc_r_x1} {
+        set key [expr {$cell eq "gs_dfftspc_r_x1" ? "miss:liberty:register-pulse" : "miss:liberty:latch-constraint-load"}]
+        test constraints-4.$corner.$cell "$cell at $corner: the Liberty covers every row, and its figure is the worst row's" {
+            set problems {}
+            foreach result $results {
+                if {[lindex [dict get $result row] 0] ne $cell} continue
+                if {[dict get $result verdict] ne "holds"} {lappend problems [report_line $result]}
+            }
+            foreach group [group_worst $results] {
+                if {[dict get $group cell] eq $cell && ![dict get $group agrees]} {
+                    lappend problems "[dict get $group check] at [dict get $group load] pF: the worst row needs\
+                        [format %.1f [expr {[dict get $group needed] * 1e12}]] ps, the Liberty states\
+                        [format %.1f [expr {[dict get $group liberty] * 1e12}]] ps"
+                }
+            }
+            if {[listed $key]} {
+                puts "listed miss $key: [join $problems {; }]"
+                expr {[llength $problems] ? "still listed" : "mended: drop $key from signoff/pending"}
+            } else {
+                join $problems \n
+            }
+        } [expr {[listed $key] ? "still listed" : ""}]
+    }
+}
+
+cleanupTests
