@@ -17,15 +17,20 @@ set cells {
 # Rows: cell, check, the data pin and the level it moves to, the other data
 # pins, the level Q moves to, and Q's load (pF). A latch's setup is taken
 # against its closing edge and its pulse at its open level; the register's
-# pulse is the high pulse that follows its capturing edge.
+# pulse is the high pulse that follows its capturing edge. The latches' rows
+# at 2.5 fF lie between two loads of their tables.
 set rows {
     {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.001}
+    {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.0025}
     {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.004}
     {gs_nlatch_nand2_x1 pulse A 1 {B 1} 0 0.001}
+    {gs_nlatch_nand2_x1 pulse A 1 {B 1} 0 0.0025}
     {gs_nlatch_nand2_x1 pulse A 1 {B 1} 0 0.004}
     {gs_platch_nor2_x1  setup A 0 {B 0} 1 0.001}
+    {gs_platch_nor2_x1  setup A 0 {B 0} 1 0.0025}
     {gs_platch_nor2_x1  setup A 0 {B 0} 1 0.004}
     {gs_platch_nor2_x1  pulse A 0 {B 0} 1 0.001}
+    {gs_platch_nor2_x1  pulse A 0 {B 0} 1 0.0025}
     {gs_platch_nor2_x1  pulse A 0 {B 0} 1 0.004}
     {gs_dfftspc_r_x1    pulse D 1 {}    1 0.001}
     {gs_dfftspc_r_x1    pulse D 0 {}    0 0.001}
@@ -345,7 +350,7 @@ proc run_decks {folder decks names} {
 # Measure every row at CORNER: a list of dicts with the row, the figure the
 # cell needs (s), the Liberty's (s), the verdict and whether they agree.
 proc measure {corner_name library_path netlists lib_dir folder} {
-    global rows brackets steps root slew
+    global root
     set corner ""
     foreach stated [::gusset::corners_read [file join $root signoff gusset.limits.toml]] {
         if {[dict get $stated name] eq $corner_name} {set corner $stated}
@@ -353,10 +358,25 @@ proc measure {corner_name library_path netlists lib_dir folder} {
     if {$corner eq ""} {error "no corner $corner_name in signoff/gusset.limits.toml"}
     if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set vdd [dict get $corner vdd]
-    set library [::gusset::liberty_read $library_path]
+    set plan [measure_plan $corner $library_path $netlists $lib_dir]
+    set plan [search $plan $corner $kit $folder]
 
-    # each row's Liberty figure, netlist and level
+    # figures
+    set out {}
+    foreach item $plan {
+        lassign [dict get $item search] lo hi
+        set needed [expr {[dict get $item floor] ? $lo : $hi}]
+        set liberty [dict get $item liberty]
+        lappend out [dict create row [dict get $item row] needed $needed liberty $liberty \
+            verdict [verdict $needed $liberty] agrees [agrees $needed $liberty] floor [dict get $item floor]]
+    }
+    return $out
+}
+
+# Each row's Liberty figure, netlist, ports, level and bracket at CORNER.
+proc measure_plan {corner library_path netlists lib_dir} {
+    global rows brackets slew
+    set library [::gusset::liberty_read $library_path]
     set plan {}
     set levels [dict create]
     foreach row $rows {
@@ -364,14 +384,23 @@ proc measure {corner_name library_path netlists lib_dir folder} {
         set netlist [file join $netlists $cell.spice]
         set ports [::gusset::char::extracted_ports $netlist $cell]
         if {![dict exists $levels $cell]} {
-            dict set levels $cell [read_levels [file join $lib_dir $cell.txt] $corner_name]
+            dict set levels $cell [read_levels [file join $lib_dir $cell.txt] [dict get $corner name]]
         }
         set search [dict get $brackets [lindex $row 1]]
         if {[lindex $search 0] eq "ramp"} {lset search 0 [ramp $slew]}
         lappend plan [dict create row $row netlist $netlist ports $ports \
             liberty [liberty_figure $library_path $library $row] \
-            level [row_level $row $corner $vdd $levels] search $search]
+            level [row_level $row $corner [dict get $corner vdd] $levels] search $search]
     }
+    return $plan
+}
+
+# The search of every row of PLAN, all rows side by side: the reference delay
+# at the widest margin, both ends of each bracket, then the halving steps.
+# Returns PLAN with each row's d0, floor and final bracket.
+proc search {plan corner kit folder} {
+    global steps
+    set vdd [dict get $corner vdd]
 
     # the reference delay at the widest margin
     say "[dict get $corner name]: [llength $plan] rows, reference delays"
@@ -417,17 +446,7 @@ proc measure {corner_name library_path netlists lib_dir folder} {
         }
         if {$step >= 0} {say "[dict get $corner name]: step $step of $steps"}
     }
-
-    # figures
-    set out {}
-    foreach item $plan {
-        lassign [dict get $item search] lo hi
-        set needed [expr {[dict get $item floor] ? $lo : $hi}]
-        set liberty [dict get $item liberty]
-        lappend out [dict create row [dict get $item row] needed $needed liberty $liberty \
-            verdict [verdict $needed $liberty] agrees [agrees $needed $liberty] floor [dict get $item floor]]
-    }
-    return $out
+    return $plan
 }
 
 # The worst figure of each cell, check and load over its rows (the data moves

@@ -53,9 +53,9 @@ module gs_dfftspc_r_x1 (D, CLK, Q);
     endcase
 
   specify
-    $width(posedge CLK, 0.0503255);
-    $width(negedge CLK, 0.0686848);
+    $width(posedge CLK, 0.0587402);
+    $width(negedge CLK, 0.0671548);
     (posedge CLK => (Q : D)) = (0.096987, 0.119321);
-    $setuphold(posedge CLK, D, 0.054199, 0.011328);
+    $setuphold(posedge CLK, D, 0.05332, 0.011328);
   endspecify
 endmodule

@@ -21,11 +21,11 @@ module gs_nlatch_nand2_x1 (A, B, CLK, Q);
     endcase
 
   specify
-    $width(posedge CLK, 0.093929);
+    $width(posedge CLK, 0.244629);
     (posedge CLK => (Q : !B|!A)) = (0.115552, 0.115552);
     (A -=> Q) = (0.0443111, 0.0590631);
     (B -=> Q) = (0.0444968, 0.0602075);
-    $setuphold(negedge CLK, A, 0.062109, -0.010156);
-    $setuphold(negedge CLK, B, 0.063867, -0.011133);
+    $setuphold(negedge CLK, A, 0.17637, -0.010156);
+    $setuphold(negedge CLK, B, 0.17725, -0.011133);
   endspecify
 endmodule

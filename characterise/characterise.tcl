@@ -44,24 +44,42 @@ proc ::gusset::char::force_arcs {info} {
 }
 
 # Old and new data vectors for an edge or pulse: NEW sets the output O (the
-# first by default) high and OLD differs from it in one pin and sets it low. For a latch, only moves that
-# the latch holds through at its hold level are taken.
+# first by default) high and OLD differs from it in one pin and sets it low.
+# For a latch, only moves that the latch holds through at its hold level are
+# taken.
 proc ::gusset::char::old_new {info {o ""}} {
+    set moves [clock_moves $info $o]
+    if {![llength $moves]} {
+        if {$o eq ""} {set o [lindex [dict get $info outputs] 0]}
+        error "characterise: no data move sets $o through the clock"
+    }
+    return [lindex $moves 0]
+}
+
+# Every direction in which the clock can move the output O: a list of {old
+# new}, the first data move found that sets O high, then the first that sets
+# it low, as old_new takes them.
+proc ::gusset::char::clock_moves {info {o ""}} {
     set data [dict get $info data]
     if {$o eq ""} {set o [lindex [dict get $info outputs] 0]}
     set fn [dict get $info fn,$o]
+    set out {}
     foreach want {1 0} {
+        set found ""
         foreach new [vectors $data] {
             if {[table_at $fn $data $new] != $want} continue
             foreach pin $data {
                 set old [dict merge $new [dict create $pin [expr {![dict get $new $pin]}]]]
                 if {[table_at $fn $data $old] == $want} continue
                 if {[dict get $info kind] eq "latch" && ![holds_move $info $old $new $o]} continue
-                return [list $old $new]
+                set found [list $old $new]
+                break
             }
+            if {$found ne ""} break
         }
+        if {$found ne ""} {lappend out $found}
     }
-    error "characterise: no data move sets $o through the clock"
+    return $out
 }
 
 # Whether a latch that holds the output of OLD keeps it while the data move to NEW.
@@ -78,8 +96,9 @@ proc ::gusset::char::holds_move {info old new {o ""}} {
     return [expr {[dict get $state $o] == $q}]
 }
 
-# Every run of CTX (one corner): a list of jobs, each with a kind for the results.
-proc ::gusset::char::plan {ctx folder} {
+# The delay-arc and pin runs of CTX (one corner): a list of jobs, each with a
+# kind for the results.
+proc ::gusset::char::plan_arcs {ctx folder} {
     set info [dict get $ctx info]
     set corner [dict get $ctx corner name]
     set jobs {}
@@ -112,39 +131,60 @@ proc ::gusset::char::plan {ctx folder} {
             incr n
         }
     }
-    # constraints and pulse widths
-    if {[dict get $info kind] ne "combinational"} {
-        set o [lindex [dict get $info outputs] 0]
-        foreach entry [data_arcs $info] {
-            lassign $entry pin out sense sides
-            if {$out ne $o} continue
-            set side [lindex $sides 0]
-            foreach to {1 0} {
-                if {[dict get $info kind] eq "latch"} {
-                    set old [dict merge $side [dict create $pin [expr {!$to}]]]
-                    set new [dict merge $side [dict create $pin $to]]
-                    if {![holds_move $info $old $new]} continue
-                }
-                foreach check {setup hold} {
-                    lappend jobs [dict merge [constraint_job $ctx $check $pin $to $side $corner.$check$n] \
-                        [dict create kind constraint]]
-                    incr n
-                }
-            }
-        }
-        lassign [old_new $info] old new
-        set levels [expr {[dict get $info kind] eq "register" ? {1 0} : [list [dict get $info enable]]}]
-        foreach level $levels {
-            lappend jobs [dict merge [pulse_job $ctx $level $old $new $corner.pulse$n] [dict create kind pulse]]
-            incr n
-        }
-    }
+
     # pins
     set inputs [dict get $info data]
     if {[dict get $info clock] ne ""} {lappend inputs [dict get $info clock]}
     foreach pin $inputs {
         lappend jobs [dict merge [pin_job $ctx $pin $corner.pin$n] [dict create kind pin]]
         incr n
+    }
+    return [lmap job $jobs {dict set job folder [file join $folder [dict get $job name]]}]
+}
+
+# The setup, hold and pulse-width runs of CTX, whose max_loads (out -> pF)
+# bound the loads of the setups and pulse widths. A hold is taken at the
+# least load: a heavier output only moves later, away from the held level.
+proc ::gusset::char::plan_constraints {ctx folder} {
+    set info [dict get $ctx info]
+    if {[dict get $info kind] eq "combinational"} {return {}}
+    set corner [dict get $ctx corner name]
+    set o [lindex [dict get $info outputs] 0]
+    set loads [constraint_loads [dict get $ctx least $o] [dict get $ctx max_loads $o]]
+    set least [lindex [output_loads [dict get $ctx least $o]] 0]
+    set jobs {}
+    set n 0
+    foreach entry [data_arcs $info] {
+        lassign $entry pin out sense sides
+        if {$out ne $o} continue
+        set side [lindex $sides 0]
+        foreach to {1 0} {
+            if {[dict get $info kind] eq "latch"} {
+                set old [dict merge $side [dict create $pin [expr {!$to}]]]
+                set new [dict merge $side [dict create $pin $to]]
+                if {![holds_move $info $old $new]} continue
+            }
+            foreach load $loads {
+                lappend jobs [dict merge [constraint_job $ctx setup $pin $to $side $load $corner.setup$n] \
+                    [dict create kind constraint]]
+                incr n
+            }
+            lappend jobs [dict merge [constraint_job $ctx hold $pin $to $side $least $corner.hold$n] \
+                [dict create kind constraint]]
+            incr n
+        }
+    }
+
+    # pulse widths, for each way the clock moves the output
+    set levels [expr {[dict get $info kind] eq "register" ? {1 0} : [list [dict get $info enable]]}]
+    foreach level $levels {
+        foreach move [clock_moves $info] {
+            lassign $move old new
+            foreach load $loads {
+                lappend jobs [dict merge [pulse_job $ctx $level $old $new $load $corner.pulse$n] [dict create kind pulse]]
+                incr n
+            }
+        }
     }
     return [lmap job $jobs {dict set job folder [file join $folder [dict get $job name]]}]
 }
@@ -193,40 +233,65 @@ proc ::gusset::char::cell_run {cell netlist_path extracted corners out kit} {
         if {[dict exists $netlist notes loads $o]} {set load [expr {[dict get $netlist notes loads $o] * 1e-3}]}
         dict set least $o $load
     }
-    # first the operating points, whose output levels the constraint runs use
-    set first {}
     set contexts [dict create]
     foreach corner $corners {
-        set ctx [dict create cell $cell ports $ports extracted $extracted kit $kit corner $corner \
-            info $info least $least]
-        dict set contexts [dict get $corner name] $ctx
-        lappend first {*}[plan_leakage $ctx [file join $out $cell]]
+        dict set contexts [dict get $corner name] [dict create cell $cell ports $ports extracted $extracted kit $kit \
+            corner $corner info $info least $least]
     }
-    set logs [pool_run $first]
-    set jobs $first
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set ctx [dict get $contexts $name]
-        set leakage {}
-        foreach job $first {
-            if {[string match $name.* [dict get $job name]]} {
-                lappend leakage [leakage_result $ctx $job [dict get $logs [dict get $job name]]]
-            }
-        }
-        dict set ctx levels [steady_levels $info $leakage [dict get $corner vdd]]
-        dict set contexts $name $ctx
-        lappend jobs {*}[plan $ctx [file join $out $cell]]
+    set folder [file join $out $cell]
+
+    # operating points first, whose output levels bound the constraint runs
+    set jobs {}
+    dict for {name ctx} $contexts {lappend jobs {*}[plan_leakage $ctx $folder]}
+    set logs [pool_run $jobs]
+    dict for {name ctx} $contexts {
+        set leakage [lmap job [corner_jobs $jobs $name] {leakage_result $ctx $job [dict get $logs [dict get $job name]]}]
+        dict set contexts $name levels [steady_levels $info $leakage [dict get $ctx corner vdd]]
     }
-    set logs [dict merge $logs [pool_run [lrange $jobs [llength $first] end]]]
+
+    # delay arcs and pins, whose slews set each output's max_capacitance
+    set phase {}
+    dict for {name ctx} $contexts {lappend phase {*}[plan_arcs $ctx $folder]}
+    set logs [dict merge $logs [pool_run $phase]]
+    lappend jobs {*}$phase
+    dict for {name ctx} $contexts {
+        dict set contexts $name max_loads [arc_max_loads $ctx [corner_jobs $phase $name] $logs]
+    }
+
+    # setups, holds and pulse widths over the loads up to max_capacitance
+    set phase {}
+    dict for {name ctx} $contexts {lappend phase {*}[plan_constraints $ctx $folder]}
+    set logs [dict merge $logs [pool_run $phase]]
+    lappend jobs {*}$phase
+
     set results [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set mine [lmap job $jobs {expr {[string match $name.* [dict get $job name]] ? $job : [continue]}}]
-        dict set results $name [assemble [dict get $contexts $name] $mine $logs]
+    dict for {name ctx} $contexts {
+        dict set results $name [assemble $ctx [corner_jobs $jobs $name] $logs]
     }
     dict set results seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set results runs [llength $jobs]
     return $results
+}
+
+# The jobs of JOBS that belong to corner NAME.
+proc ::gusset::char::corner_jobs {jobs name} {
+    return [lmap job $jobs {expr {[string match $name.* [dict get $job name]] ? $job : [continue]}}]
+}
+
+# Each output's max_capacitance from the arc runs of one corner: out -> pF.
+proc ::gusset::char::arc_max_loads {ctx jobs logs} {
+    set timing {}
+    foreach job $jobs {
+        if {[dict get $job kind] ne "arc"} continue
+        lappend timing [dict create out [dict get $job arc out] tables \
+            [arc_tables $ctx $job [dict get $logs [dict get $job name]]]]
+    }
+    set out [dict create]
+    foreach o [dict get $ctx info outputs] {
+        set loads [output_loads [dict get $ctx least $o]]
+        dict set out $o [max_load [dict create timing $timing] $o $loads]
+    }
+    return $out
 }
 
 # Port order of the .subckt CELL in an extracted netlist.
@@ -246,8 +311,9 @@ proc ::gusset::char::extracted_ports {path cell} {
 # Results of one corner's runs: a dict
 #   info      the cell's logic (read_cell)
 #   timing    list of dicts: pin out type sense when tables
-#   checks    list of dicts: pin type (setup or hold) rise fall (rows over data and clock slews, or "")
-#   pulse     dict level -> list over the clock slews
+#   checks    list of dicts: pin type (setup or hold) rise fall, each a dict
+#             load -> values over data and clock slews, or ""
+#   pulse     dict level -> load -> values over the clock slews
 #   pins      dict pin -> pin_results
 #   leakage   list of {when power_nW levels}
 proc ::gusset::char::assemble {ctx jobs logs} {
@@ -266,15 +332,14 @@ proc ::gusset::char::assemble {ctx jobs logs} {
                     [list [dict get $job arc] [arc_tables $ctx $job $text] [dict get $job loads]]
             }
             constraint {
-                # side states and outputs of one pin and check keep their worst
-                set key [list [dict get $job pin] [dict get $job check]]
-                set found [bisection_values $job $text floors]
-                if {[dict exists $checks $key [dict get $job to]]} {
-                    set found [lmap a $found b [dict get $checks $key [dict get $job to]] {expr {max($a, $b)}}]
-                }
-                dict set checks $key [dict get $job to] $found
+                # side states of one pin and check keep their worst
+                set key [list [list [dict get $job pin] [dict get $job check]] [dict get $job to] [dict get $job load]]
+                keep_worst checks $key [bisection_values $job $text floors]
             }
-            pulse {dict set pulse [dict get $job level] [bisection_values $job $text floors]}
+            pulse {
+                # and the data moves of a pulse
+                keep_worst pulse [list [dict get $job level] [dict get $job load]] [bisection_values $job $text floors]
+            }
             pin {dict set pins [dict get $job pin] [pin_results $ctx $job $text]}
             leakage {lappend leakage [leakage_result $ctx $job $text]}
         }
@@ -328,6 +393,16 @@ proc ::gusset::char::assemble {ctx jobs logs} {
     }
     return [dict create info $info timing $timing checks $check_list pulse $pulse pins $pins \
         leakage $leakage corner [dict get $ctx corner] floors $floors]
+}
+
+# Keep in the dict in VAR, at the keys KEYS, the pointwise greatest of VALUES
+# and what it holds there.
+proc ::gusset::char::keep_worst {var keys values} {
+    upvar 1 $var kept
+    if {[dict exists $kept {*}$keys]} {
+        set values [lmap a $values b [dict get $kept {*}$keys] {expr {max($a, $b)}}]
+    }
+    dict set kept {*}$keys $values
 }
 
 # Pointwise worst of several arc tables over side states: the greatest delay

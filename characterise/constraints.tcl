@@ -3,6 +3,7 @@
 namespace eval ::gusset::char {}
 
 # Bisection of parameter toff between LO (fails) and HI (passes) for point K.
+# Where LO passes too, it is the result and no step is run.
 # REFERENCE lines run first at HI; CHECK is the control-language condition of
 # a pass, MEASURES the lines that give its vectors (with $toff as the value
 # tried) from the output OUT. Prints c_K,
@@ -11,14 +12,17 @@ proc ::gusset::char::bisection {k lo hi tstop out reference measures check} {
     variable bisections
     variable tstep_bisection
     set tran "tran $tstep_bisection [num $tstop]"
-    set text "set lo = [num $lo]\nset hi = [num $hi]\n"
+    set text "set lo = [num $lo]\nset hi = [num $hi]\nset steps = $bisections\n"
     foreach {label value} [list cp $hi cf $lo] {
         append text "set toff = [num $value]\nalterparam toff = \$toff\nreset\n$tran\n"
         if {$label eq "cp"} {append text [join $reference \n] \n}
         append text [join $measures \n] \n
-        append text "if $check\n  echo \"${label}_$k = 1\"\nelse\n  echo \"${label}_$k = 0\"\nend\n"
+        append text "if $check\n  echo \"${label}_$k = 1\"\n"
+        # a lower end that passes is the result, with no steps
+        if {$label eq "cf"} {append text "  set hi = \"\$lo\"\n  set steps = 0\n"}
+        append text "else\n  echo \"${label}_$k = 0\"\nend\n"
     }
-    append text "repeat $bisections\n"
+    append text "repeat \$steps\n"
     append text "  let mid = (\$lo + \$hi)/2\n  set toff = \"\$&mid\"\n  alterparam toff = \$toff\n  reset\n  $tran\n"
     append text [join [lmap line $measures {string cat "  " $line}] \n] \n
     append text "  if $check\n    set hi = \"\$toff\"\n  else\n    set lo = \"\$toff\"\n  end\nend\n"
@@ -40,9 +44,10 @@ proc ::gusset::char::level_test {ctx out level} {
 }
 
 # Setup or hold of data pin PIN moving to level TO (rise or fall constraint)
-# against the clock's capturing or closing edge. SIDE holds the other data
-# pins. Returns a job over the grid of data and clock slews.
-proc ::gusset::char::constraint_job {ctx check pin to side name} {
+# against the clock's capturing or closing edge, with LOAD (pF) on the first
+# output. SIDE holds the other data pins. Returns a job over the grid of data
+# and clock slews.
+proc ::gusset::char::constraint_job {ctx check pin to side load name} {
     variable constraint_slews
     variable settle_least
     variable setup_bracket
@@ -90,7 +95,7 @@ proc ::gusset::char::constraint_job {ctx check pin to side name} {
     set data_events [list [list $data_start $to sd/0.6]]
     if {$check eq "hold"} {set data_events [linsert $data_events 0 [list 0.3e-9 [expr {!$to}] $fast]]}
     set timeline [dict create init $init events [dict create $clock $clock_events $pin $data_events]]
-    set lines [timeline_lines $ctx $timeline]
+    set lines [timeline_lines $ctx $timeline [dict create $out $load]]
 
     set end [num [expr {$tstop - 0.05e-9}]]
     set control ""
@@ -108,8 +113,9 @@ proc ::gusset::char::constraint_job {ctx check pin to side name} {
         }
     }
     set params [dict create sd [lindex $constraint_slews 0]n sc [lindex $constraint_slews 0]n toff [num $hi]]
-    set deck [deck $ctx "$check of $pin to $to" $params $lines $control [set [namespace current]::options_tables]]
-    return [dict create name $name deck $deck keys $keys check $check pin $pin to $to side $side]
+    set deck [deck $ctx "$check of $pin to $to, $out [num [expr {$load * 1e3}]] fF" $params $lines $control \
+        [set [namespace current]::options_tables]]
+    return [dict create name $name deck $deck keys $keys check $check pin $pin to $to side $side load $load]
 }
 
 # The reference lines, measures and pass condition of one constraint point,
@@ -166,11 +172,12 @@ proc ::gusset::char::constraint_check {ctx check pin to q_old q_new edge tc0 tc_
     return [list $reference $measures $test]
 }
 
-# Least pulse width of the clock at LEVEL: for a register, the output takes a
-# new value captured before the pulse; for a latch, the pulse at its
-# transparent level carries the new data through. Returns a job over the
+# Least pulse width of the clock at LEVEL, with the data moving from OLD to
+# NEW before it and LOAD (pF) on the first output: for a register, the output
+# takes the new value captured before the pulse; for a latch, the pulse at
+# its transparent level carries the new data through. Returns a job over the
 # clock slews.
-proc ::gusset::char::pulse_job {ctx level old new name} {
+proc ::gusset::char::pulse_job {ctx level old new load name} {
     variable constraint_slews
     variable settle_least
     variable middle
@@ -197,7 +204,7 @@ proc ::gusset::char::pulse_job {ctx level old new name} {
         }
     }
     set timeline [dict create init $init events $events]
-    set lines [timeline_lines $ctx $timeline]
+    set lines [timeline_lines $ctx $timeline [dict create $out $load]]
     set tstop [expr {$tc0 + $pulse_limit + 2 * [longest_ramp] + $settle_least}]
     set end [num [expr {$tstop - 0.05e-9}]]
     set mid [num [expr {$middle * $vdd}]]
@@ -231,8 +238,9 @@ proc ::gusset::char::pulse_job {ctx level old new name} {
         incr k
     }
     set params [dict create sc [lindex $constraint_slews 0]n toff [num $pulse_limit]]
-    set deck [deck $ctx "pulse width at $clock = $level" $params $lines $control [set [namespace current]::options_tables]]
-    return [dict create name $name deck $deck keys $keys level $level]
+    set deck [deck $ctx "pulse width at $clock = $level, $out [num [expr {$load * 1e3}]] fF" $params $lines $control \
+        [set [namespace current]::options_tables]]
+    return [dict create name $name deck $deck keys $keys level $level load $load]
 }
 
 # Values of a bisection run: a list of constraints in ns (one a grid point).

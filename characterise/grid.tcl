@@ -11,8 +11,16 @@ namespace eval ::gusset::char {
     # widths: the ends of the delay tables' range, between which a constraint
     # moves nearly in proportion to the slews
     variable constraint_slews {0.01 0.3}
+    # Setups and pulse widths are tabulated over the output's load: every
+    # step-th load of the grid from the least, up to and with
+    # max_capacitance. They move nearly in proportion to the load, so a point
+    # at every eightfold load is enough (bench/constraints.tcl checks the
+    # latches and the register between two points).
+    variable constraint_load_step 3
     # time for an output to settle after an input ramp ends (s), at the
-    # greatest load and at the least (constraints and pulse widths)
+    # greatest load and at the least; the second serves constraints and pulse
+    # widths at every load up to max_capacitance, where the output's slew is
+    # within the greatest input slew
     variable settle 2.0e-9
     variable settle_least 1.0e-9
     # bisection steps of a constraint or pulse width: the brackets below
@@ -45,6 +53,18 @@ proc ::gusset::char::output_loads {least} {
         if {$load >= $least} {lappend out $load}
     }
     return [lsort -real $out]
+}
+
+# Loads of the setup and pulse-width tables of an output with least load
+# LEAST and max_capacitance MAX (pF).
+proc ::gusset::char::constraint_loads {least max} {
+    variable constraint_load_step
+    set within [lmap load [output_loads $least] {expr {$load <= $max ? $load : [continue]}}]
+    if {![llength $within]} {error "characterise: no load of the grid lies within max_capacitance $max pF"}
+    set out {}
+    for {set i 0} {$i < [llength $within]} {incr i $constraint_load_step} {lappend out [lindex $within $i]}
+    if {[lindex $out end] != [lindex $within end]} {lappend out [lindex $within end]}
+    return $out
 }
 
 # Longest ramp of the grid (s).

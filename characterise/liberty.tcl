@@ -10,11 +10,15 @@ proc ::gusset::char::lib_list {values} {
     return "\"[join [lmap v $values {lib_num $v}] {, }]\""
 }
 
-# A table group NAME with its own indexes and VALUES (rows over INDEX1).
-proc ::gusset::char::lib_table {indent name template index1 index2 values} {
+# A table group NAME with its own indexes and VALUES: rows over INDEX1, or
+# with INDEX3, a row over it for each pair of INDEX1 and INDEX2 points.
+proc ::gusset::char::lib_table {indent name template index1 index2 values {index3 {}}} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{" "$pad  index_1 ([lib_list $index1]);"]
-    if {[llength $index2]} {
+    if {[llength $index3]} {
+        lappend lines "$pad  index_2 ([lib_list $index2]);" "$pad  index_3 ([lib_list $index3]);"
+        set rows [lmap row [concat {*}$values] {lib_list $row}]
+    } elseif {[llength $index2]} {
         lappend lines "$pad  index_2 ([lib_list $index2]);"
         set rows [lmap row $values {lib_list $row}]
     } else {
@@ -27,8 +31,6 @@ proc ::gusset::char::lib_table {indent name template index1 index2 values} {
 # The library header of CORNER (dict name process vdd temp) for LIBRARY.
 proc ::gusset::char::lib_header {library corner command} {
     variable slews
-    variable loads
-    variable constraint_slews
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set lines [list \
@@ -70,7 +72,16 @@ proc ::gusset::char::lib_header {library corner command} {
         "    temperature : $temp;" \
         "    voltage : $vdd;" \
         "  \}" \
-        "  default_operating_conditions : [dict get $corner name];" \
+        "  default_operating_conditions : [dict get $corner name];"]
+    return [concat $lines [lib_templates]]
+}
+
+# The table templates of the library.
+proc ::gusset::char::lib_templates {} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    return [list \
         "  lu_table_template (delay_template) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
@@ -93,11 +104,24 @@ proc ::gusset::char::lib_header {library corner command} {
         "    index_1 ([lib_list $constraint_slews]);" \
         "    index_2 ([lib_list $constraint_slews]);" \
         "  \}" \
+        "  lu_table_template (constraint_load_template) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    variable_3 : related_out_total_output_net_capacitance;" \
+        "    index_1 ([lib_list $constraint_slews]);" \
+        "    index_2 ([lib_list $constraint_slews]);" \
+        "    index_3 ([lib_list $loads]);" \
+        "  \}" \
         "  lu_table_template (width_template) \{" \
         "    variable_1 : related_pin_transition;" \
         "    index_1 ([lib_list $constraint_slews]);" \
+        "  \}" \
+        "  lu_table_template (width_load_template) \{" \
+        "    variable_1 : related_pin_transition;" \
+        "    variable_2 : related_out_total_output_net_capacitance;" \
+        "    index_1 ([lib_list $constraint_slews]);" \
+        "    index_2 ([lib_list $loads]);" \
         "  \}"]
-    return $lines
 }
 
 # The cell group of RESULT (one corner of cell_run) with AREA in um2.
@@ -194,13 +218,21 @@ proc ::gusset::char::lib_input {result pin} {
         "      capacitance : [lib_num [expr {($rise + $fall) / 2}]];" \
         "      rise_capacitance : [lib_num $rise];" "      fall_capacitance : [lib_num $fall];" \
         "      max_transition : [lib_num [lindex $slews end]];"]
+    set related [lindex [dict get $info outputs] 0]
     if {$pin eq [dict get $info clock]} {
         lappend lines "      clock : true;"
         if {[dict size [dict get $result pulse]]} {
             lappend lines "      timing () \{" "        related_pin : \"$pin\";" "        timing_type : min_pulse_width;"
-            dict for {level values} [dict get $result pulse] {
+            if {[load_axis [dict values [dict get $result pulse]]]} {lappend lines "        related_output_pin : \"$related\";"}
+            dict for {level by_load} [dict get $result pulse] {
                 set name [expr {$level ? "rise_constraint" : "fall_constraint"}]
-                lappend lines {*}[lib_table 8 $name width_template $constraint_slews {} $values]
+                set loads [lsort -real [dict keys $by_load]]
+                if {[llength $loads] > 1} {
+                    set rows [lmap i [lsearch -all $constraint_slews *] {lmap load $loads {lindex [dict get $by_load $load] $i}}]
+                    lappend lines {*}[lib_table 8 $name width_load_template $constraint_slews $loads $rows]
+                } else {
+                    lappend lines {*}[lib_table 8 $name width_template $constraint_slews {} [dict get $by_load $loads]]
+                }
             }
             lappend lines "      \}"
         }
@@ -209,13 +241,28 @@ proc ::gusset::char::lib_input {result pin} {
         if {[dict get $check pin] ne $pin} continue
         lappend lines "      timing () \{" "        related_pin : \"[dict get $info clock]\";" \
             "        timing_type : [dict get $check type];"
+        set by_to [lmap key {rise fall} {dict get $check $key}]
+        if {[load_axis $by_to]} {lappend lines "        related_output_pin : \"$related\";"}
         foreach {key name} {rise rise_constraint fall fall_constraint} {
-            set values [dict get $check $key]
-            if {![llength $values]} continue
-            set rows {}
+            set by_load [dict get $check $key]
+            if {![dict size $by_load]} continue
+            set loads [lsort -real [dict keys $by_load]]
             set n [llength $constraint_slews]
-            for {set i 0} {$i < $n} {incr i} {lappend rows [lrange $values [expr {$i * $n}] [expr {$i * $n + $n - 1}]]}
-            lappend lines {*}[lib_table 8 $name constraint_template $constraint_slews $constraint_slews $rows]
+            # rows over the data slew, each over the clock slew, then the load
+            set rows {}
+            for {set i 0} {$i < $n} {incr i} {
+                set row {}
+                for {set j 0} {$j < $n} {incr j} {
+                    set entries [lmap load $loads {lindex [dict get $by_load $load] [expr {$i * $n + $j}]}]
+                    lappend row [expr {[llength $loads] > 1 ? $entries : [lindex $entries 0]}]
+                }
+                lappend rows $row
+            }
+            if {[llength $loads] > 1} {
+                lappend lines {*}[lib_table 8 $name constraint_load_template $constraint_slews $constraint_slews $rows $loads]
+            } else {
+                lappend lines {*}[lib_table 8 $name constraint_template $constraint_slews $constraint_slews $rows]
+            }
         }
         lappend lines "      \}"
     }
@@ -227,6 +274,15 @@ proc ::gusset::char::lib_input {result pin} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# Whether any of the dicts load -> values in BY_LOADS has more than one load,
+# so that its timing group names the output the load is on.
+proc ::gusset::char::load_axis {by_loads} {
+    foreach by_load $by_loads {
+        if {[dict size $by_load] > 1} {return 1}
+    }
+    return 0
 }
 
 # The greatest load of OUT at which no transition table exceeds the greatest

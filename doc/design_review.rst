@@ -6,8 +6,9 @@ reading of the plan, V1 to V11 in a review of the first synthesiser against the 
 in a review of the central cells' changes (stated loads, column layouts, pin shapes and views), and
 X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
 review of that work, Z1 to Z5 in a trial of the drawn cells in OpenROAD, and K1 to K11 in a
-review of ``gusset tile`` and the routed block, L1 to L10 in a review of the characteriser, N1 to
-N4 in trying synth on netlists written elsewhere, and M1 to M12 in a review of the synthesiser's
+review of ``gusset tile`` and the routed block, L1 to L10 in a review of the characteriser, L11
+in a second simulation of its constraints, N1 to N4 in trying synth on netlists written
+elsewhere, and M1 to M12 in a review of the synthesiser's
 generalisation (fingers, lengths, crossing columns and retries) and its first sign-off (M12).
 The table
 gives the case that fails without the fix, how bad it is, what the project does about it, and the
@@ -559,6 +560,12 @@ test or run that covers it. A finding whose part is not built yet names the part
      - rebuilt fails
      - Six significant digits, in exponent form where needed.
      - ``tests/characterise.test`` characterise-8.7; signoff rebuilt.
+   * - L11
+     - The latches' setups and pulses were taken at 1 fF alone, the register's pulse with D rising
+       alone; at 4 fF the n-latch's setup needs 110.5 ps against 62.1.
+     - optimistic figure
+     - Tables over the output's load; pulses over both data moves.
+     - ``tests/constraints.test``.
    * - N1
      - A device with ng or m above 1, or wider than its band (a 1.1 um NMOS), was refused.
      - cell fails

@@ -408,7 +408,7 @@ test characterise-15.1 {plan: a register's second output gets its own clock arc}
         kit [file join $env(PDK_ROOT) ihp-sg13g2] corner {name tt process tt vdd 1.2 temp 25} info $info \
         least {Q 0 QN 0} levels {Q {0 1.2} QN {0 1.2}}]
     set arcs {}
-    foreach job [::gusset::char::plan $ctx [file join $out plan]] {
+    foreach job [::gusset::char::plan_arcs $ctx [file join $out plan]] {
         if {[dict get $job kind] eq "arc"} {lappend arcs "[dict get $job arc pin]>[dict get $job arc out]"}
     }
     list $arcs [::gusset::char::lib_function $info Q] [::gusset::char::lib_function $info QN]
@@ -432,5 +432,102 @@ test characterise-16.2 {max_load: the worst of two tables, in either order} -bod
     }
     set out
 } -result {0.001 0.001}
+
+# setups and pulse widths over the load
+test characterise-17.1 {constraint_loads: every third load of the grid, up to and with max_capacitance} -body {
+    list [::gusset::char::constraint_loads 0.001 0.016] [::gusset::char::constraint_loads 0.001 0.008] \
+        [::gusset::char::constraint_loads 0 0.032] [::gusset::char::constraint_loads 0.001 0.001]
+} -result {{0.001 0.008 0.016} {0.001 0.008} {0.001 0.008 0.032} 0.001}
+
+test characterise-17.2 {constraint_loads: a max_capacitance just short of a grid load stops at the load below} -body {
+    list [::gusset::char::constraint_loads 0.001 0.0079] [::gusset::char::constraint_loads 0.0007 0.032]
+} -result {{0.001 0.004} {0.0007 0.004 0.032}}
+
+test characterise-17.3 {constraint_loads: a max_capacitance under every load is an error} -body {
+    failure {::gusset::char::constraint_loads 0.001 0.0009}
+} -result {characterise: no load of the grid lies within max_capacitance 0.0009 pF}
+
+test characterise-17.4 {clock_moves: the register's pulse takes D rising and D falling, the n-latch's one move} -body {
+    list [::gusset::char::clock_moves $register] [::gusset::char::clock_moves $nlatch] [::gusset::char::old_new $register]
+} -result {{{{D 0} {D 1}} {{D 1} {D 0}}} {{{A 0 B 1} {A 1 B 1}}} {{D 0} {D 1}}}
+
+test characterise-17.5 {keep_worst keeps the pointwise greatest, in either order} -body {
+    set worst {}
+    foreach order {{{1 5} {3 2}} {{3 2} {1 5}}} {
+        set kept [dict create]
+        foreach values $order {::gusset::char::keep_worst kept {A 0.004} $values}
+        lappend worst [dict get $kept A 0.004]
+    }
+    set worst
+} -result {{3 5} {3 5}}
+
+test characterise-17.6 {a floor of a bisection ends it with the lower end and no step} -body {
+    set text [::gusset::char::bisection 0 1e-11 8e-10 3e-9 q {} {{meas tran qe find v(q) at=2e-9}} {(qe > 0.6)}]
+    list [regexp -line {^set steps = 10$} $text] [regexp {echo "cf_0 = 1"\n  set hi = "\$lo"\n  set steps = 0\n} $text] \
+        [regexp -line {^repeat \$steps$} $text]
+} -result {1 1 1}
+
+# Liberty of a latch with its setup and pulse width over the load
+proc latch_result {loads} {
+    set setup [dict create]
+    set pulse [dict create]
+    set k 0
+    foreach load $loads {
+        dict set setup $load [list [expr {0.06 + $k}] [expr {0.26 + $k}] [expr {0.03 + $k}] [expr {0.22 + $k}]]
+        dict set pulse $load [list [expr {0.09 + $k}] [expr {0.5 + $k}]]
+        incr k
+    }
+    dict create info $::nlatch checks [list [dict create pin A type setup_falling rise $setup fall ""] \
+        [dict create pin A type hold_falling rise [dict create [lindex $loads 0] {-0.01 -0.1 0.08 -0.08}] fall ""]] \
+        pulse [dict create 1 $pulse] pins [dict create A {rise_capacitance 0.0016 fall_capacitance 0.0016 rise_power {} fall_power {}} \
+        CLK {rise_capacitance 0.0019 fall_capacitance 0.0019 rise_power {} fall_power {}}]
+}
+proc written {lines} {
+    set folder [file join $::root build test characterise]
+    set path [file join $folder latch.lib]
+    file mkdir $folder
+    set channel [open $path w]
+    puts $channel "library (t) \{\n[join $lines \n]\n\}"
+    close $channel
+    return $path
+}
+
+test characterise-17.7 {a setup over three loads is a table of rows over the load, with the output named} -body {
+    set lines [::gusset::char::lib_input [latch_result {0.001 0.004 0.016}] A]
+    set path [written $lines]
+    set pin [lindex [dict get [::gusset::liberty_read $path] groups] 0]
+    set setup [lindex [::gusset::liberty_groups $pin timing] 0]
+    set hold [lindex [::gusset::liberty_groups $pin timing] 1]
+    set table [lindex [dict get $setup groups] 0]
+    list [dict get $setup attrs related_output_pin] [lindex [dict get $table name] 0] [dict get $table attrs index_3] \
+        [::gusset::liberty_values $path $table] [dict exists $hold attrs related_output_pin] \
+        [lindex [dict get [lindex [dict get $hold groups] 0] name] 0] [::gusset::specify_entry $path $table]
+} -result {Q constraint_load_template {{0.001, 0.004, 0.016}} {{0.06 1.06 2.06} {0.26 1.26 2.26} {0.03 1.03 2.03} {0.22 1.22 2.22}} 0 constraint_template 1.06}
+
+test characterise-17.8 {a pulse width over three loads has rows over the clock slew, each over the load} -body {
+    set path [written [::gusset::char::lib_input [latch_result {0.001 0.004 0.016}] CLK]]
+    set pin [lindex [dict get [::gusset::liberty_read $path] groups] 0]
+    set width [lindex [::gusset::liberty_groups $pin timing] 0]
+    set table [lindex [dict get $width groups] 0]
+    list [dict get $width attrs related_output_pin] [lindex [dict get $table name] 0] [::gusset::liberty_values $path $table] \
+        [::gusset::specify_entry $path $table]
+} -result {Q width_load_template {{0.09 1.09 2.09} {0.5 1.5 2.5}} 1.09}
+
+test characterise-17.9 {a single load keeps the tables without a load axis} -body {
+    set path [written [concat [::gusset::char::lib_input [latch_result 0.001] A] [::gusset::char::lib_input [latch_result 0.001] CLK]]]
+    set found {}
+    foreach pin [dict get [::gusset::liberty_read $path] groups] {
+        foreach timing [::gusset::liberty_groups $pin timing] {
+            lappend found [dict exists $timing attrs related_output_pin] [lindex [dict get [lindex [dict get $timing groups] 0] name] 0]
+        }
+    }
+    set found
+} -result {0 constraint_template 0 constraint_template 0 width_template}
+
+test characterise-17.10 {specify_entry: a 3-axis table whose rows do not fill its first two indexes fails} -body {
+    set path [file join $cases short_3d.lib]
+    set table [lindex [dict get [lindex [::gusset::liberty_groups [lindex [dict get [::gusset::liberty_read $path] groups] 0] timing] 0] groups] 0]
+    failure {::gusset::specify_entry $path $table}
+} -match glob -result "[file join $cases short_3d.lib]:*: rise_constraint holds 3 rows, not 2 x 2"
 
 cleanupTests

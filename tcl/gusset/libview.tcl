@@ -167,8 +167,9 @@ proc ::gusset::library_write {corner dir command} {
 # with SOURCE "" and a REASON where there is none. Each delay, constraint and
 # width is the table's entry at the lower middle index of each axis
 # (index (n-1)/2: slew 0.05 ns and load 0.004 pF on the delay grid of
-# characterise/grid.tcl, slew 0.01 ns on the constraint grid), written as the
-# Liberty prints it.
+# characterise/grid.tcl, slew 0.01 ns on the constraint grid, and the same
+# index of the load axis of a setup or pulse width), written as the Liberty
+# prints it.
 proc ::gusset::specify_lines {cell liberty outputs} {
     if {$liberty eq ""} {return [list "" "no Liberty file named"]}
     if {![file exists $liberty]} {return [list "" "$liberty does not exist yet"]}
@@ -233,10 +234,21 @@ proc ::gusset::specify_lines {cell liberty outputs} {
     return [list $liberty "" {*}$lines]
 }
 
-# One entry of a table group, at the lower middle index of each axis.
+# One entry of a table group, at the lower middle index of each axis. A table
+# with an index_3 holds a row over it for each pair of index_1 and index_2
+# points.
 proc ::gusset::specify_entry {path table} {
     set rows [liberty_values $path $table]
-    set i [expr {([llength $rows] - 1) / 2}]
+    if {[dict exists $table attrs index_3]} {
+        set sizes [lmap key {index_1 index_2} {llength [split [lindex [dict get $table attrs $key] 0] ,]}]
+        lassign $sizes first second
+        if {$first * $second != [llength $rows]} {
+            error "$path:[dict get $table line]: [dict get $table type] holds [llength $rows] rows, not $first x $second"
+        }
+        set i [expr {(($first - 1) / 2) * $second + ($second - 1) / 2}]
+    } else {
+        set i [expr {([llength $rows] - 1) / 2}]
+    }
     set row [lindex $rows $i]
     set j [expr {([llength $row] - 1) / 2}]
     return [string trim [lindex $row $j]]

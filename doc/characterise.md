@@ -33,8 +33,8 @@ folder under `build/char/CELL/`, and a pool of `nproc` workers runs them.
 | table | bench |
 |---|---|
 | delay, slew, energy | one run for each arc and side state sweeps 5 slews (0.01 to 0.3 ns) and 6 loads (1 to 32 fF); each transient moves the input one way and back |
-| setup, hold | a bisection inside one ngspice run for each point of a 2 x 2 grid of data and clock slews (0.01 and 0.3 ns), to under 1 ps |
-| pulse width | the same bisection on the clock's pulse, at both clock slews |
+| setup, hold | a bisection inside one ngspice run for each point of a 2 x 2 grid of data and clock slews (0.01 and 0.3 ns), to under 1 ps; a setup at each load of its table, a hold at the least load |
+| pulse width | the same bisection on the clock's pulse, at both clock slews, at each load of its table and for each data move that the clock carries to the output |
 | capacitance, input energy | the pin moves twice each way in every side state; the charge that its source delivers over VDD, and the supply energy of the edges that move no output |
 | leakage | one operating point for each state, the output started at its level |
 
@@ -45,6 +45,16 @@ ends within 10 % of VDD of its own weakest steady level, and for a latch also mo
 other level, so that it switches on the edge. A pulse as short as its own ramps is the least that
 the bench can try: at a clock slew of 0.3 ns every cell still works there, so the tables give that
 floor (0.5 ns), and `build/lib/CELL.txt` lists such points.
+
+Setups and pulse widths grow with the load on the output, because a latch's output is its storage
+node: when the latch closes, Q stays where it has got to. Their tables therefore have the output's
+load as a further axis (`related_output_pin`, with the templates `constraint_load_template` and
+`width_load_template`), and OpenSTA reads the load on the output's net there. The loads are every
+third load of the delay grid from the least, up to and with `max_capacitance`: 1, 8 and 16 fF for
+the latches at tt, 1 and 8 fF at ss, and 1, 8 and 32 fF for the register. A pulse width is the
+greatest over the data moves that the clock carries to the output, so the register's covers D
+rising and D falling. A hold is taken at the least load, because a heavier load only slows the
+output's response to a late data move.
 
 Energies are those of the VDD and VNW supplies, less the static current of the state before the
 edge up to the input's middle and of the state after it from there, and, for a rising output,
@@ -61,7 +71,8 @@ An output's `max_capacitance` is the greatest load at which its slews stay withi
 input slew of the tables (0.3 ns): 32 fF for the register and the gates, 16 fF for the latches.
 
 The Verilog model's specify delays are the tt table entries at index (n - 1) / 2 of each axis:
-slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints.
+slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints, and load 8 fF
+for setups and pulse widths.
 
 OpenSTA leaves preset and clear arcs out of its timing unless `sta_preset_clear_arcs_enabled` is
 set, so set it when a design uses the NMOS-like latches. No Liberty check stops an n-latch input
@@ -72,8 +83,9 @@ rule of the cell's netlist.
 
 Figures from `lib/gusset_tt.lib` and `lib/gusset_ss.lib` (written by `make lib`), interpolated at
 an input slew of 0.05 ns and a load of 4 fF for delays. The gusset constraints are taken at data
-and clock slews of 0.01 ns, the first point of their grid, and the kit's at 0.0186 ns, the first
-point of its own. The kit's figures are from its Liberty files
+and clock slews of 0.01 ns, the first point of their grid, and at the least load of 1 fF, and the
+kit's at 0.0186 ns, the first point of its own. The latches' setups and pulses are also given at
+8 fF, a point of their load axis. The kit's figures are from its Liberty files
 (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`), which are not
 characterised on an extracted netlist.
 
@@ -85,7 +97,7 @@ characterised on an extracted netlist.
 | setup, D fall | 54.2 | 114.9 | 83.2 | 183.4 |
 | hold, D rise | 11.3 | -56.2 | 17.2 | -92.9 |
 | hold, D fall | -26.8 | -31.8 | -39.5 | -46.5 |
-| least CLK high pulse | 50.3 | 111.8 | 77.9 | 175.9 |
+| least CLK high pulse | 53.4 | 111.8 | 84.7 | 175.9 |
 | least CLK low pulse | 68.7 | 131.1 | 105.4 | 214.4 |
 
 | figure (ps) | tt | ss |
@@ -94,19 +106,23 @@ characterised on an extracted netlist.
 | gs_nlatch_nand2_x1, A to Q fall (CLK high) | 59.1 | 111.8 |
 | gs_nlatch_nand2_x1, CLK rise to Q fall | 115.6 | 183.0 |
 | gs_nlatch_nand2_x1, setup of A rising to CLK fall | 62.1 | 109.6 |
+| gs_nlatch_nand2_x1, setup of A rising to CLK fall, 8 fF | 176.4 | 306.4 |
 | gs_nlatch_nand2_x1, hold of A rising after CLK fall | -10.2 | -17.0 |
 | gs_nlatch_nand2_x1, least CLK high pulse | 93.9 | 157.4 |
+| gs_nlatch_nand2_x1, least CLK high pulse, 8 fF | 244.6 | 412.9 |
 | gs_platch_nor2_x1, A to Q fall (clear) | 42.1 | 54.2 |
 | gs_platch_nor2_x1, A to Q rise (CLK low) | 46.1 | 81.1 |
 | gs_platch_nor2_x1, CLK fall to Q rise | 93.8 | 139.9 |
 | gs_platch_nor2_x1, setup of A falling to CLK rise | 48.9 | 78.8 |
+| gs_platch_nor2_x1, setup of A falling to CLK rise, 8 fF | 166.7 | 268.7 |
 | gs_platch_nor2_x1, hold of A falling after CLK rise | -8.2 | -13.1 |
 | gs_platch_nor2_x1, least CLK low pulse | 71.7 | 112.3 |
+| gs_platch_nor2_x1, least CLK low pulse, 8 fF | 228.6 | 362.4 |
 | sg13g2_dlhq_1, D to Q rise / fall | 199.0 / 177.2 | 303.3 / 269.5 |
 
 The register's hold of a rising D is positive because its first stage pulls X down through an
 unclocked NMOS while CLK is high: D must stay low until the n-dynamic stage has evaluated.
 
-`make lib` characterised the five cells at both corners in 245 s on 2 cores, in the CI run
-(`taskset -c 0,1 bash .ci/run`) of the first commit of the characteriser, with 166 ngspice runs.
-The later changes add measures to runs that exist and no runs.
+`make lib` characterises the five cells at both corners in 212 ngspice runs. One run of
+`flow/lib.tcl` on 2 cores (`taskset -c 0,1`) took 371 s, and the characteriser from before the
+load axis took 258 s for its 166 runs beside it on two other cores.
