@@ -46,15 +46,15 @@ other level, so that it switches on the edge. A pulse as short as its own ramps 
 the bench can try: at a clock slew of 0.3 ns every cell still works there, so the tables give that
 floor (0.5 ns), and `build/lib/CELL.txt` lists such points.
 
-Setups and pulse widths grow with the load on the output, because a latch's output is its storage
-node: when the latch closes, Q stays where it has got to. Their tables therefore have the output's
-load as a further axis (`related_output_pin`, with the templates `constraint_load_template` and
-`width_load_template`), and OpenSTA reads the load on the output's net there. The loads are every
-third load of the delay grid from the least, up to and with `max_capacitance`: 1, 8 and 16 fF for
-the latches at tt, 1 and 8 fF at ss, and 1, 8 and 32 fF for the register. A pulse width is the
-greatest over the data moves that the clock carries to the output, so the register's covers D
-rising and D falling. A hold is taken at the least load, because a heavier load only slows the
-output's response to a late data move.
+A latch's setup and pulse width grow with the load on its output, because the output is its
+storage node: when the latch closes, Q stays where it has got to. The setups and pulse widths of
+every clocked cell therefore have the output's load as a further axis (`related_output_pin`, with
+the templates `constraint_load_template` and `width_load_template`), and OpenSTA reads the load on
+the output's net there. The loads are every third load of the delay grid from the least, up to and
+with `max_capacitance`: 1, 8 and 16 fF for the latches at tt, 1 and 8 fF at ss, and 1, 8 and 32 fF
+for the register. A pulse width is the greatest over the data moves that the clock carries to the
+output, so the register's covers D rising and D falling. A hold is taken at the least load,
+because a heavier load only slows the output's response to a late data move.
 
 Energies are those of the VDD and VNW supplies, less the static current of the state before the
 edge up to the input's middle and of the state after it from there, and, for a rising output,
