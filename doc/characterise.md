@@ -27,7 +27,8 @@ ratioed `levels`.
 ## Benches
 
 Every input is a straight ramp between the rails, and a slew is the 20 % to 80 % time, so a ramp
-lasts slew / 0.6. Delays are taken at 50 % of VDD. Each ngspice run has one thread and its own
+lasts slew / 0.6. Delays are taken at 50 % of VDD. Inputs that are not measured move at a slew of
+0.02 ns, 0.4 ns or more before the measured edge. Each ngspice run has one thread and its own
 folder under `build/char/CELL/`, and a pool of `nproc` workers runs them.
 
 | table | bench |
@@ -42,9 +43,11 @@ A setup point passes where the output crosses 50 % no later than 5 % after its d
 widest margin and ends within 20 % of VDD of its new rail. A hold point passes where the output
 ends within 10 % of VDD of its own weakest steady level, and for a latch also moves no more than
 10 % of VDD further than the clock's own coupling moves it. Both start with the output at the
-other level, so that it switches on the edge. A pulse as short as its own ramps is the least that
-the bench can try: at a clock slew of 0.3 ns every cell still works there, so the tables give that
-floor (0.5 ns), and `build/lib/CELL.txt` lists such points.
+other level, so that it switches on the edge. A pulse width passes where the output crosses 50 %
+no later than 5 % after its delay with the widest pulse and ends within 10 % of VDD of its own
+weakest steady level. A pulse as short as its own ramps is the least that the bench can try: at a
+clock slew of 0.3 ns every cell still works there, so the tables give that floor (0.5 ns), and
+`build/lib/CELL.txt` lists such points.
 
 A latch's setup and pulse width grow with the load on its output, because the output is its
 storage node: when the latch closes, Q stays where it has got to. The setups and pulse widths of
@@ -68,7 +71,9 @@ settles between the rails at DC, so the register's D&CLK&Q state reads 1.8 uW at
 that a running register does not draw while its nodes still hold.
 
 An output's `max_capacitance` is the greatest load at which its slews stay within the greatest
-input slew of the tables (0.3 ns): 32 fF for the register and the gates, 16 fF for the latches.
+input slew of the tables (0.3 ns): at tt 32 fF for the register and the gates and 16 fF for the
+latches, and at ss 32 fF for the register and the multiplexer, 16 fF for the XOR and 8 fF for the
+latches.
 
 The Verilog model's specify delays are the tt table entries at index (n - 1) / 2 of each axis:
 slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints, and load 8 fF
