@@ -94,22 +94,23 @@ proc agrees {needed liberty} {
     return [expr {abs($needed - $liberty) <= $allowed}]
 }
 
-# The lu_table_template variables of a library, name -> list of variables.
+# The lu_table_template groups of a library, by name.
 proc templates {library} {
     set out [dict create]
     foreach group [::gusset::liberty_groups $library lu_table_template] {
-        set variables {}
-        foreach key {variable_1 variable_2 variable_3} {
-            if {[dict exists $group attrs $key]} {lappend variables [dict get $group attrs $key]}
-        }
-        dict set out [lindex [dict get $group name] 0] $variables
+        dict set out [lindex [dict get $group name] 0] $group
     }
     return $out
 }
 
-# Numbers of an index attribute of TABLE.
-proc index_of {table key} {
-    return [split [string map {" " ""} [lindex [dict get $table attrs $key] 0]] ,]
+# Numbers of the index KEY of TABLE, or else of its TEMPLATE.
+proc index_of {table template key} {
+    foreach group [list $table $template] {
+        if {[dict exists $group attrs $key]} {
+            return [split [string map {" " ""} [lindex [dict get $group attrs $key] 0]] ,]
+        }
+    }
+    return {}
 }
 
 # Value (s) of a constraint table of PATH at the slews of AT (variable ->
@@ -117,15 +118,20 @@ proc index_of {table key} {
 # table has a load axis. The slews must be points of their indexes.
 proc table_value {path library table at load} {
     set template [lindex [dict get $table name] 0]
-    set variables [dict get [templates $library] $template]
+    set where "$path:[dict get $table line]"
+    if {![dict exists [templates $library] $template]} {error "$where: no lu_table_template $template"}
+    set group [dict get [templates $library] $template]
     set values [::gusset::liberty_values $path $table]
     set sizes {}
     set picks {}
     set load_axis -1
     set axis 0
-    foreach variable $variables {
+    foreach key {variable_1 variable_2 variable_3} {
+        if {![dict exists $group attrs $key]} break
+        set variable [dict get $group attrs $key]
         incr axis
-        set index [index_of $table index_$axis]
+        set index [index_of $table $group index_$axis]
+        if {![llength $index]} {error "$where: no index_$axis for $variable"}
         lappend sizes [llength $index]
         if {$variable eq "related_out_total_output_net_capacitance"} {
             set load_axis [expr {$axis - 1}]
@@ -133,12 +139,18 @@ proc table_value {path library table at load} {
             lappend picks 0
             continue
         }
-        if {![dict exists $at $variable]} {error "$path: table $template has the axis $variable, which the bench does not set"}
+        if {![dict exists $at $variable]} {error "$where: table $template has the axis $variable, which the bench does not set"}
         set found [lsearch -real $index [dict get $at $variable]]
-        if {$found < 0} {error "$path: [dict get $at $variable] is no point of $variable ($index)"}
+        if {$found < 0} {error "$where: [dict get $at $variable] is no point of $variable ($index)"}
         lappend picks $found
     }
     # the entries along the load axis, or the one entry
+    set shape [expr {[llength $sizes] == 3 ? [list [expr {[lindex $sizes 0] * [lindex $sizes 1]}] [lindex $sizes 2]] :
+        ([llength $sizes] == 2 ? $sizes : [list 1 [lindex $sizes 0]])}]
+    if {[llength $values] != [lindex $shape 0] || [llength [lsort -unique [lmap row $values {llength $row}]]] != 1
+            || [llength [lindex $values 0]] != [lindex $shape 1]} {
+        error "$where: [dict get $table type] does not hold [join $shape { x }] values"
+    }
     set entries {}
     set span [expr {$load_axis < 0 ? 1 : [lindex $sizes $load_axis]}]
     for {set k 0} {$k < $span} {incr k} {
@@ -148,7 +160,7 @@ proc table_value {path library table at load} {
     }
     if {$load_axis < 0} {return [expr {[lindex $entries 0] * 1e-9}]}
     if {$load < [lindex $loads 0] || $load > [lindex $loads end]} {
-        error "$path: load $load pF lies outside the index [join $loads {, }]"
+        error "$where: load $load pF lies outside the index [join $loads {, }]"
     }
     for {set k 1} {$k < [llength $loads]} {incr k} {
         set x0 [lindex $loads [expr {$k - 1}]]

@@ -97,7 +97,7 @@ test constraints-2.5 {pulse widths with and without a load axis} {
 
 test constraints-2.6 {a load outside the index fails} -body {
     liberty_figure $tables $library {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.032}
-} -returnCodes error -match glob -result {*load 0.032 pF lies outside the index 0.001, 0.004, 0.016}
+} -returnCodes error -result "$tables:57: load 0.032 pF lies outside the index 0.001, 0.004, 0.016"
 
 test constraints-2.7 {a slew that is no point of the index fails} -body {
     set saved $slew
@@ -105,7 +105,7 @@ test constraints-2.7 {a slew that is no point of the index fails} -body {
     liberty_figure $tables $library {gs_platch_nor2_x1 setup A 0 {B 0} 1 0.001}
 } -cleanup {
     set slew $saved
-} -returnCodes error -match glob -result {*0.05 is no point of constrained_pin_transition*}
+} -returnCodes error -result "$tables:85: 0.05 is no point of constrained_pin_transition (0.01 0.3)"
 
 test constraints-2.8 {a check the cell does not state fails, naming it} -body {
     liberty_figure $tables $library {gs_platch_nor2_x1 setup A 1 {B 0} 0 0.001}
@@ -120,7 +120,23 @@ test constraints-2.10 {a table entry that is no number fails, naming file and li
     liberty_figure $path [::gusset::liberty_read $path] {gs_platch_nor2_x1 pulse A 0 {B 0} 1 0.001}
 } -returnCodes error -result "[file join $cases garbled.lib]:76: fall_constraint holds \"fast\", not a number"
 
-test constraints-2.11 {a missing Liberty file fails} -body {
+test constraints-2.11 {a 3-axis table with a row short of its load index fails, naming file and line} -body {
+    set path [file join $cases short_row.lib]
+    liberty_figure $path [::gusset::liberty_read $path] {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.004}
+} -returnCodes error -result "[file join $cases short_row.lib]:57: rise_constraint does not hold 4 x 3 values"
+
+test constraints-2.12 {a table takes an index it does not state from its template} -body {
+    set table [dict create type fall_constraint name constraint_template line 1 \
+        attrs [dict create values {{0.0489, 0.21} {0.035, 0.19}}] lines {}]
+    format %.1f [expr {[table_value $tables $library $table {constrained_pin_transition 0.3 related_pin_transition 0.01} 0.001] * 1e12}]
+} -result 35.0
+
+test constraints-2.13 {a template that the library does not define fails} -body {
+    set table [dict create type fall_constraint name nonesuch_template line 9 attrs [dict create values {{0.1}}] lines {}]
+    table_value $tables $library $table {related_pin_transition 0.01} 0.001
+} -returnCodes error -result "$tables:9: no lu_table_template nonesuch_template"
+
+test constraints-2.14 {a missing Liberty file fails} -body {
     ::gusset::liberty_read [file join $cases nonesuch.lib]
 } -returnCodes error -match glob -result {*nonesuch.lib is missing}
 
