@@ -128,6 +128,6 @@ characterised on an extracted netlist.
 The register's hold of a rising D is positive because its first stage pulls X down through an
 unclocked NMOS while CLK is high: D must stay low until the n-dynamic stage has evaluated.
 
-`make lib` characterises the five cells at both corners in 212 ngspice runs. One run of
-`flow/lib.tcl` on 2 cores (`taskset -c 0,1`) took 371 s, and the characteriser from before the
-load axis took 258 s for its 166 runs beside it on two other cores.
+`make lib` characterises the five cells at both corners in 212 ngspice runs, which took 353 s on
+2 cores in the clean-clone CI run (`taskset -c 0,1 bash .ci/run`) of the commit that added the load
+axis.
