@@ -59,19 +59,19 @@ proc say {text} {
     flush stdout
 }
 
-proc num {value} {
-    return [format %.6g $value]
-}
-
 proc ramp {slew} {
     return [expr {$slew * 1e-9 / 0.6}]
 }
 
-# A PWL source from LEVEL and a list of {start level} moves, each lasting RAMP.
-proc source_line {name vdd level moves ramp} {
+proc num {value} {
+    return [::gusset::char::num $value]
+}
+
+# A PWL source from LEVEL and a list of {start level ramp} moves.
+proc source_line {name vdd level moves} {
     set points [list 0 [num [expr {$level * $vdd}]]]
     foreach move $moves {
-        lassign $move start to
+        lassign $move start to ramp
         lappend points [num $start] [num [expr {$level * $vdd}]] [num [expr {$start + $ramp}]] [num [expr {$to * $vdd}]]
         set level $to
     }
@@ -233,10 +233,10 @@ proc stimulus {row vdd t} {
         # open from the start, close at 1.4 ns, the data edge T before it
         set close 1.4e-9
         set mid [expr {$close + $edge / 2}]
-        lappend sources [source_line clk $vdd $level [list [list $close [expr {!$level}]]] $edge]
+        lappend sources [source_line clk $vdd $level [list [list $close [expr {!$level}] $edge]]]
         set data_mid [expr {$mid - $t}]
         lappend sources [source_line [string tolower $pin] $vdd [expr {!$to}] \
-            [list [list [expr {$data_mid - $edge / 2}] $to]] $edge]
+            [list [list [expr {$data_mid - $edge / 2}] $to $edge]]]
         set trigger [list [string tolower $pin] [expr {$to ? "rise" : "fall"}] [expr {$data_mid - $edge}]]
         set from $data_mid
         set end [expr {$mid + 1.5e-9}]
@@ -244,14 +244,9 @@ proc stimulus {row vdd t} {
         # a full cycle takes the old data, the data move, then the pulse of T
         set start 1.2e-9
         set idle [expr {!$level}]
-        set moves [list [list 0.1e-9 $level] [list 0.4e-9 $idle]]
-        set clock_line [source_line clk $vdd $idle $moves $fast]
-        # the pulse's two edges at the measured slew, after the fast cycle
-        set clock_line [string range $clock_line 0 end-1]
-        append clock_line " [num $start] [num [expr {$idle * $vdd}]] [num [expr {$start + $edge}]] [num [expr {$level * $vdd}]]"
-        append clock_line " [num [expr {$start + $t}]] [num [expr {$level * $vdd}]] [num [expr {$start + $t + $edge}]] [num [expr {$idle * $vdd}]])"
-        lappend sources $clock_line
-        lappend sources [source_line [string tolower $pin] $vdd [expr {!$to}] [list [list 0.7e-9 $to]] $fast]
+        lappend sources [source_line clk $vdd $idle [list [list 0.1e-9 $level $fast] [list 0.4e-9 $idle $fast] \
+            [list $start $level $edge] [list [expr {$start + $t}] $idle $edge]]]
+        lappend sources [source_line [string tolower $pin] $vdd [expr {!$to}] [list [list 0.7e-9 $to $fast]]]
         set from [expr {$start + $edge / 2}]
         set trigger [list clk [expr {$level ? "rise" : "fall"}] [expr {$start - 0.05e-9}]]
         set end [expr {$start + 0.8e-9 + $edge + 1.0e-9}]
@@ -312,7 +307,7 @@ proc passes {row values vdd level} {
 
 # Level Q settles to in ROW: the rail for a setup, the weakest steady level of
 # the leakage run (build/lib/CELL.txt) for a pulse.
-proc row_level {row corner vdd levels} {
+proc row_level {row vdd levels} {
     lassign $row cell check pin to side q_to load
     if {$check eq "setup"} {return [expr {$q_to * $vdd}]}
     lassign [dict get $levels $cell] low high
@@ -402,7 +397,7 @@ proc measure_plan {corner library_path netlists lib_dir} {
         if {[lindex $search 0] eq "ramp"} {lset search 0 [ramp $slew]}
         lappend plan [dict create row $row netlist $netlist ports $ports \
             liberty [liberty_figure $library_path $library $row] \
-            level [row_level $row $corner [dict get $corner vdd] $levels] search $search]
+            level [row_level $row [dict get $corner vdd] $levels] search $search]
     }
     return $plan
 }

@@ -228,7 +228,10 @@ proc ::gusset::char::lib_input {result pin} {
                 set name [expr {$level ? "rise_constraint" : "fall_constraint"}]
                 set loads [lsort -real [dict keys $by_load]]
                 if {[llength $loads] > 1} {
-                    set rows [lmap i [lsearch -all $constraint_slews *] {lmap load $loads {lindex [dict get $by_load $load] $i}}]
+                    set rows {}
+                    for {set i 0} {$i < [llength $constraint_slews]} {incr i} {
+                        lappend rows [lmap load $loads {lindex [dict get $by_load $load] $i}]
+                    }
                     lappend lines {*}[lib_table 8 $name width_load_template $constraint_slews $loads $rows]
                 } else {
                     lappend lines {*}[lib_table 8 $name width_template $constraint_slews {} [dict get $by_load $loads]]
