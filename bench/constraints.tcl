@@ -15,10 +15,14 @@ set cells {
 }
 
 # Rows: cell, check, the data pin and the level it moves to, the other data
-# pins, the level Q moves to, and Q's load (pF). A latch's setup is taken
+# pins, the level Q moves to, Q's load (pF) and, where they are not the
+# default below, the data and clock slews (ns). A latch's setup is taken
 # against its closing edge and its pulse at its open level; the register's
-# pulse is the high pulse that follows its capturing edge. The latches' rows
-# at 2.5 fF lie between two loads of their tables.
+# setup against its capturing edge and its pulse is the high pulse that
+# follows that edge. The latches' rows at 2.5 fF lie between two loads of
+# their tables. The register's setup of a rising D with a slow clock is not
+# linear in the load: its rows at 12 and 24 fF lie between two loads of its
+# tables.
 set rows {
     {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.001}
     {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.0025}
@@ -37,8 +41,14 @@ set rows {
     {gs_dfftspc_r_x1    pulse D 1 {}    1 0.004}
     {gs_dfftspc_r_x1    pulse D 0 {}    0 0.004}
 }
+foreach load {0.004 0.012 0.016 0.024} {
+    foreach data_slew {0.01 0.3} {
+        lappend rows [list gs_dfftspc_r_x1 setup D 1 {} 1 $load [list $data_slew 0.3]]
+    }
+}
 
-# data and clock slew of every row (ns), as the Liberty's first grid point
+# data and clock slew of a row that states none (ns), as the Liberty's first
+# grid point
 set slew 0.01
 # slew of the moves that are not measured (ns)
 set fast_slew 0.02
@@ -61,6 +71,17 @@ proc say {text} {
 
 proc ramp {slew} {
     return [expr {$slew * 1e-9 / 0.6}]
+}
+
+# Data and clock slews (ns) of ROW.
+proc row_slews {row} {
+    global slew
+    set slews [lindex $row 7]
+    if {![llength $slews]} {return [list $slew $slew]}
+    if {[llength $slews] != 2 || ![string is double -strict [lindex $slews 0]] || ![string is double -strict [lindex $slews 1]]} {
+        error "row \"$row\": the slews \"$slews\" are not a data and a clock slew"
+    }
+    return $slews
 }
 
 proc num {value} {
@@ -190,8 +211,9 @@ proc entry {values sizes pick} {
 
 # The Liberty figure (s) of ROW in LIBRARY (read from PATH).
 proc liberty_figure {path library row} {
-    global cells slew
+    global cells
     lassign $row cell check pin to side q_to load
+    lassign [row_slews $row] data_slew clock_slew
     set group [::gusset::liberty_cell $library $cell]
     if {$group eq ""} {error "$path has no cell $cell"}
     set level [dict get $cells $cell level]
@@ -200,12 +222,12 @@ proc liberty_figure {path library row} {
         set closing [expr {[dict get $cells $cell kind] eq "latch" ? !$level : $level}]
         set type setup_[expr {$closing ? "rising" : "falling"}]
         set key [expr {$to ? "rise_constraint" : "fall_constraint"}]
-        set at [dict create constrained_pin_transition $slew related_pin_transition $slew]
+        set at [dict create constrained_pin_transition $data_slew related_pin_transition $clock_slew]
     } else {
         set target CLK
         set type min_pulse_width
         set key [expr {$level ? "rise_constraint" : "fall_constraint"}]
-        set at [dict create related_pin_transition $slew]
+        set at [dict create related_pin_transition $clock_slew]
     }
     foreach group_pin [::gusset::liberty_groups $group pin] {
         if {[lindex [dict get $group_pin name] 0] ne $target} continue
@@ -223,33 +245,51 @@ proc liberty_figure {path library row} {
 # the measured edge crosses the middle (mid), the end, and the measured edge's
 # pin and direction for the reference delay.
 proc stimulus {row vdd t} {
-    global cells slew fast_slew
+    global cells fast_slew
     lassign $row cell check pin to side q_to load
+    lassign [row_slews $row] data_slew clock_slew
     set level [dict get $cells $cell level]
-    set edge [ramp $slew]
+    set clock_edge [ramp $clock_slew]
+    set data_edge [ramp $data_slew]
     set fast [ramp $fast_slew]
     set sources {}
     if {$check eq "setup"} {
-        # open from the start, close at 1.4 ns, the data edge T before it
+        # the closing or capturing edge at 1.4 ns, the data edge T before it
         set close 1.4e-9
-        set mid [expr {$close + $edge / 2}]
-        lappend sources [source_line clk $vdd $level [list [list $close [expr {!$level}] $edge]]]
+        set mid [expr {$close + $clock_edge / 2}]
+        if {[dict get $cells $cell kind] eq "latch"} {
+            # open from the start; Q's delay is taken from the data
+            set clock_moves [list [list $close [expr {!$level}] $clock_edge]]
+            set clock_from $level
+        } else {
+            # a short pulse first, as in the characteriser's timeline; Q's
+            # delay is taken from the clock
+            set clock_moves [list [list 0.05e-9 $level $fast] [list 0.2e-9 [expr {!$level}] $fast] \
+                [list $close $level $clock_edge]]
+            set clock_from [expr {!$level}]
+        }
+        lappend sources [source_line clk $vdd $clock_from $clock_moves]
         set data_mid [expr {$mid - $t}]
         lappend sources [source_line [string tolower $pin] $vdd [expr {!$to}] \
-            [list [list [expr {$data_mid - $edge / 2}] $to $edge]]]
-        set trigger [list [string tolower $pin] [expr {$to ? "rise" : "fall"}] [expr {$data_mid - $edge}]]
-        set from $data_mid
+            [list [list [expr {$data_mid - $data_edge / 2}] $to $data_edge]]]
+        if {[dict get $cells $cell kind] eq "latch"} {
+            set trigger [list [string tolower $pin] [expr {$to ? "rise" : "fall"}] [expr {$data_mid - $data_edge}]]
+            set from $data_mid
+        } else {
+            set trigger [list clk [expr {$level ? "rise" : "fall"}] [expr {$close - 0.05e-9}]]
+            set from $mid
+        }
         set end [expr {$mid + 1.5e-9}]
     } else {
         # a full cycle takes the old data, the data move, then the pulse of T
         set start 1.2e-9
         set idle [expr {!$level}]
         lappend sources [source_line clk $vdd $idle [list [list 0.1e-9 $level $fast] [list 0.4e-9 $idle $fast] \
-            [list $start $level $edge] [list [expr {$start + $t}] $idle $edge]]]
+            [list $start $level $clock_edge] [list [expr {$start + $t}] $idle $clock_edge]]]
         lappend sources [source_line [string tolower $pin] $vdd [expr {!$to}] [list [list 0.7e-9 $to $fast]]]
-        set from [expr {$start + $edge / 2}]
+        set from [expr {$start + $clock_edge / 2}]
         set trigger [list clk [expr {$level ? "rise" : "fall"}] [expr {$start - 0.05e-9}]]
-        set end [expr {$start + 0.8e-9 + $edge + 1.0e-9}]
+        set end [expr {$start + 0.8e-9 + $clock_edge + 1.0e-9}]
     }
     dict for {net value} $side {
         lappend sources "v[string tolower $net] [string tolower $net] 0 [expr {$value * $vdd}]"
@@ -382,7 +422,7 @@ proc measure {corner_name library_path netlists lib_dir folder} {
 
 # Each row's Liberty figure, netlist, ports, level and bracket at CORNER.
 proc measure_plan {corner library_path netlists lib_dir} {
-    global rows brackets slew
+    global rows brackets
     set library [::gusset::liberty_read $library_path]
     set plan {}
     set levels [dict create]
@@ -394,7 +434,7 @@ proc measure_plan {corner library_path netlists lib_dir} {
             dict set levels $cell [read_levels [file join $lib_dir $cell.txt] [dict get $corner name]]
         }
         set search [dict get $brackets [lindex $row 1]]
-        if {[lindex $search 0] eq "ramp"} {lset search 0 [ramp $slew]}
+        if {[lindex $search 0] eq "ramp"} {lset search 0 [ramp [lindex [row_slews $row] 1]]}
         lappend plan [dict create row $row netlist $netlist ports $ports \
             liberty [liberty_figure $library_path $library $row] \
             level [row_level $row [dict get $corner vdd] $levels] search $search]
@@ -456,16 +496,20 @@ proc search {plan corner kit folder} {
     return $plan
 }
 
-# The worst figure of each cell, check and load over its rows (the data moves
-# the Liberty's one figure must cover): a list of dicts cell check load
-# needed liberty agrees, in the order the groups first appear.
+# The worst figure of each cell, check, load and pair of slews over its rows
+# (the data moves the Liberty's one figure must cover): a list of dicts cell
+# check load slews needed liberty agrees, in the order the groups first
+# appear. A setup's data moves have tables of their own, so each is a group.
 proc group_worst {results} {
     set groups [dict create]
     foreach result $results {
-        lassign [dict get $result row] cell check pin to side q_to load
-        set key [list $cell $check $load]
+        set row [dict get $result row]
+        lassign $row cell check pin to side q_to load
+        set slews [row_slews $row]
+        set key [list $cell $check $load $slews]
+        if {$check eq "setup"} {lappend key $pin $to}
         if {![dict exists $groups $key] || [dict get $result needed] > [dict get $groups $key needed]} {
-            dict set groups $key [dict create cell $cell check $check load $load \
+            dict set groups $key [dict create cell $cell check $check load $load slews $slews \
                 needed [dict get $result needed] liberty [dict get $result liberty]]
         }
     }
@@ -482,8 +526,10 @@ proc report_line {result} {
     set what [expr {$check eq "setup" ? "setup of $pin [expr {$to ? "rising" : "falling"}]" : "least pulse, $pin [expr {$to ? "rising" : "falling"}]"}]
     set needed [format %.1f [expr {[dict get $result needed] * 1e12}]]
     if {[dict get $result floor]} {set needed "<= $needed"}
-    return [format "%-20s %-26s %4.1f fF  Liberty %6.1f ps  needs %8s ps  %s" $cell $what [expr {$load * 1000}] \
-        [expr {[dict get $result liberty] * 1e12}] $needed [dict get $result verdict]]
+    lassign [row_slews [dict get $result row]] data_slew clock_slew
+    return [format "%-20s %-26s %4.1f fF  slews %4.2f %4.2f ns  Liberty %6.1f ps  needs %8s ps  %s" $cell $what \
+        [expr {$load * 1000}] $data_slew $clock_slew [expr {[dict get $result liberty] * 1e12}] $needed \
+        [dict get $result verdict]]
 }
 
 proc main {argv} {
@@ -504,8 +550,9 @@ proc main {argv} {
     foreach group [group_worst $results] {
         if {[dict get $group agrees]} continue
         incr apart
-        say [format "%s %s at %.1f fF: the worst row needs %.1f ps, the Liberty states %.1f ps" [dict get $group cell] \
-            [dict get $group check] [expr {[dict get $group load] * 1000}] [expr {[dict get $group needed] * 1e12}] \
+        say [format "%s %s at %.1f fF, slews %s ns: the worst row needs %.1f ps, the Liberty states %.1f ps" \
+            [dict get $group cell] [dict get $group check] [expr {[dict get $group load] * 1000}] \
+            [join [dict get $group slews] { and }] [expr {[dict get $group needed] * 1e12}] \
             [expr {[dict get $group liberty] * 1e12}]]
     }
     say "$corner: $apart of [llength [group_worst $results]] worst figures differ from the Liberty by more than the tolerance"

@@ -1,4 +1,4 @@
-# constraint testbench: latch setups and pulses over the load, the register's pulse for both data moves
+# constraint testbench: latch setups and pulses over the load, the register's pulse for both data moves and its setup of a rising D with a slow clock over the load
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -21,6 +21,13 @@ proc listed {key} {
     set text [read $channel]
     close $channel
     return [regexp -line -- "^[string map {. \\.} $key]\\s" $text]
+}
+
+# The key of a listed part at CORNER: KEY, or for KEY@CORNER the name before
+# the @ at that corner and, at any other, a key that no row lists.
+proc part_key {key corner} {
+    if {[regexp {^(.*)@(\w+)$} $key - name only]} {return [expr {$only eq $corner ? $name : $key}]}
+    return $key
 }
 
 # the verdict and the agreement
@@ -56,6 +63,49 @@ test constraints-1.4 {the worst of a group is its greatest figure, in either ord
 test constraints-1.5 {halving keeps the passing end} {
     list [halve {0.0 1.0} 1] [halve {0.0 1.0} 0]
 } {{0.0 0.5} {0.5 1.0}}
+
+test constraints-1.6 {a row's slews: the default where it states none, its own where it does} {
+    list [row_slews {gs_dfftspc_r_x1 setup D 1 {} 1 0.004}] [row_slews {gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3 0.01}}]
+} {{0.01 0.01} {0.3 0.01}}
+
+test constraints-1.7 {a row whose slews are not two numbers fails, naming the row} -body {
+    list [failure {row_slews {gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3}}}] \
+        [failure {row_slews {gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3 fast}}}]
+} -result {{row "gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3}": the slews "0.3" are not a data and a clock slew}\
+ {row "gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3 fast}": the slews "0.3 fast" are not a data and a clock slew}}
+
+test constraints-1.11 {a part listed at one corner: its key there, and at another a key that no row lists} {
+    list [part_key miss:liberty:register-setup-load@ss ss] [part_key miss:liberty:register-setup-load@ss tt] \
+        [listed [part_key miss:liberty:register-setup-load@ss tt]] [part_key miss:liberty:register-pulse tt]
+} {miss:liberty:register-setup-load miss:liberty:register-setup-load@ss 0 miss:liberty:register-pulse}
+
+proc setup_result {slews needed liberty} {
+    dict create row [list gs_dfftspc_r_x1 setup D 1 {} 1 0.004 $slews] needed $needed liberty $liberty
+}
+
+test constraints-1.8 {setups at unequal data slews are groups of their own, in either order} {
+    set fast [setup_result {0.01 0.3} 45.4e-12 43.5e-12]
+    set slow [setup_result {0.3 0.3} 119.5e-12 113.2e-12]
+    lmap order [list [list $fast $slow] [list $slow $fast]] {
+        lsort [lmap group [group_worst $order] {
+            list [dict get $group slews] [format %.1f [expr {[dict get $group needed] * 1e12}]] [dict get $group agrees]
+        }]
+    }
+} {{{{0.01 0.3} 45.4 1} {{0.3 0.3} 119.5 0}} {{{0.01 0.3} 45.4 1} {{0.3 0.3} 119.5 0}}}
+
+test constraints-1.9 {the register's setup: a short pulse, then the capturing edge with the clock slew and D T before it} {
+    set stimulus [stimulus {gs_dfftspc_r_x1 setup D 1 {} 1 0.004 {0.3 0.12}} 1.2 50e-12]
+    list [lindex [dict get $stimulus sources] 0] [lindex [dict get $stimulus sources] 1] \
+        [format %.1f [expr {[dict get $stimulus from] * 1e12}]] [lrange [dict get $stimulus trigger] 0 1] \
+        [format %.1f [expr {[lindex [dict get $stimulus trigger] 2] * 1e12}]]
+} {{vclk clk 0 pwl(0 0 5e-11 0 8.33333e-11 1.2 2e-10 1.2 2.33333e-10 0 1.4e-09 0 1.6e-09 1.2)}\
+ {vd d 0 pwl(0 0 1.2e-09 0 1.7e-09 1.2)} 1500.0 {clk rise} 1350.0}
+
+test constraints-1.10 {a latch's setup: open from the start, and Q's delay taken from the data} {
+    set stimulus [stimulus {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.001} 1.2 50e-12]
+    list [lindex [dict get $stimulus sources] 0] [format %.1f [expr {[dict get $stimulus from] * 1e12}]] \
+        [lindex [dict get $stimulus trigger] 0]
+} {{vclk clk 0 pwl(0 1.2 1.4e-09 1.2 1.41667e-09 0)} 1358.3 a}
 
 # reading the Liberty
 
@@ -94,6 +144,15 @@ test constraints-2.5 {pulse widths with and without a load axis} {
     list [format %.1f [expr {[liberty_figure $tables $library {gs_nlatch_nand2_x1 pulse A 1 {B 1} 0 0.004}] * 1e12}]] \
         [format %.1f [expr {[liberty_figure $tables $library {gs_platch_nor2_x1 pulse A 0 {B 0} 1 0.004}] * 1e12}]]
 } {150.0 71.7}
+
+test constraints-2.15 {a setup at a slow clock and either data slew, between two loads} {
+    set table [dict create type rise_constraint name constraint_load_template line 1 attrs [dict create \
+        values {{0.02, 0.02, 0.02} {0.04, 0.044, 0.03} {0.09, 0.09, 0.09} {0.11, 0.115, 0.1}}] lines {}]
+    lmap sd {0.01 0.3} {
+        format %.1f [expr {[table_value $tables $library $table [dict create constrained_pin_transition $sd \
+            related_pin_transition 0.3] 0.01] * 1e12}]
+    }
+} {37.0 107.5}
 
 test constraints-2.6 {a load outside the index fails} -body {
     liberty_figure $tables $library {gs_nlatch_nand2_x1 setup A 1 {B 1} 0 0.032}
@@ -158,37 +217,55 @@ test constraints-3.4 {a missing extracted netlist fails} -body {
     ::gusset::char::extracted_ports [file join $cases nonesuch.spice] gs_nlatch_nand2_x1
 } -returnCodes error -match glob -result {*nonesuch.spice is missing (signoff extract writes it)}
 
-# The bench on the extracted cells against the committed Liberty. A row
-# listed as a miss must still miss, so that its row leaves signoff/pending
-# once it is mended.
+# The bench on the extracted cells against the committed Liberty: for each
+# cell and check, whether the Liberty covers every row (no row needs more than
+# it states) and whether its figure is the worst row's within the tolerance
+# both ways. A part listed as a miss, at one corner or at both, must still
+# miss, so that its row leaves signoff/pending once it is mended.
+proc check_part {key problems} {
+    if {[listed $key]} {
+        puts "listed miss $key: [join $problems {; }]"
+        return [expr {[llength $problems] ? "still listed" : "mended: drop $key from signoff/pending"}]
+    }
+    return [join $problems \n]
+}
+
 foreach corner {tt ss} {
     set results [measure $corner [file join $root lib gusset_$corner.lib] [file join $root build extracted] \
         [file join $root build lib] [file join $root build test constraints $corner]]
     foreach result $results {
         say [report_line $result]
     }
-    foreach cell {gs_nlatch_nand2_x1 gs_platch_nor2_x1 gs_dfftspc_r_x1} {
-        set key [expr {$cell eq "gs_dfftspc_r_x1" ? "miss:liberty:register-pulse" : "miss:liberty:latch-constraint-load"}]
-        test constraints-4.$corner.$cell "$cell at $corner: the Liberty covers every row, and its figure is the worst row's" {
+    foreach {cell check covers apart} {
+        gs_nlatch_nand2_x1 setup miss:liberty:latch-constraint-load miss:liberty:latch-constraint-load
+        gs_nlatch_nand2_x1 pulse miss:liberty:latch-constraint-load miss:liberty:latch-constraint-load
+        gs_platch_nor2_x1  setup miss:liberty:latch-constraint-load miss:liberty:latch-constraint-load
+        gs_platch_nor2_x1  pulse miss:liberty:latch-constraint-load miss:liberty:latch-constraint-load
+        gs_dfftspc_r_x1    setup miss:liberty:register-setup-load@ss miss:liberty:register-setup-pessimistic@ss
+        gs_dfftspc_r_x1    pulse miss:liberty:register-pulse         miss:liberty:register-pulse
+    } {
+        set covers [part_key $covers $corner]
+        set apart [part_key $apart $corner]
+        test constraints-4.$corner.$cell.$check.covers "$cell $check at $corner: the Liberty covers every row" {
             set problems {}
             foreach result $results {
-                if {[lindex [dict get $result row] 0] ne $cell} continue
+                if {[lrange [dict get $result row] 0 1] ne [list $cell $check]} continue
                 if {[dict get $result verdict] ne "holds"} {lappend problems [report_line $result]}
             }
+            check_part $covers $problems
+        } [expr {[listed $covers] ? "still listed" : ""}]
+
+        test constraints-4.$corner.$cell.$check.agrees "$cell $check at $corner: the Liberty's figure is the worst row's" {
+            set problems {}
             foreach group [group_worst $results] {
-                if {[dict get $group cell] eq $cell && ![dict get $group agrees]} {
-                    lappend problems "[dict get $group check] at [dict get $group load] pF: the worst row needs\
-                        [format %.1f [expr {[dict get $group needed] * 1e12}]] ps, the Liberty states\
+                if {[dict get $group cell] eq $cell && [dict get $group check] eq $check && ![dict get $group agrees]} {
+                    lappend problems "$check at [dict get $group load] pF, slews [join [dict get $group slews] { and }] ns:\
+                        the worst row needs [format %.1f [expr {[dict get $group needed] * 1e12}]] ps, the Liberty states\
                         [format %.1f [expr {[dict get $group liberty] * 1e12}]] ps"
                 }
             }
-            if {[listed $key]} {
-                puts "listed miss $key: [join $problems {; }]"
-                expr {[llength $problems] ? "still listed" : "mended: drop $key from signoff/pending"}
-            } else {
-                join $problems \n
-            }
-        } [expr {[listed $key] ? "still listed" : ""}]
+            check_part $apart $problems
+        } [expr {[listed $apart] ? "still listed" : ""}]
     }
 }
 
