@@ -25,7 +25,7 @@ module gs_nlatch_nand2_x1 (A, B, CLK, Q);
     (posedge CLK => (Q : !B|!A)) = (0.115552, 0.115552);
     (A -=> Q) = (0.0443111, 0.0590631);
     (B -=> Q) = (0.0444968, 0.0602075);
-    $setuphold(negedge CLK, A, 0.17637, -0.010156);
-    $setuphold(negedge CLK, B, 0.17725, -0.011133);
+    $setuphold(negedge CLK, A, 0.11133, -0.010156);
+    $setuphold(negedge CLK, B, 0.11221, -0.011133);
   endspecify
 endmodule

@@ -25,7 +25,7 @@ module gs_platch_nor2_x1 (A, B, CLK, Q);
     (negedge CLK => (Q : !A&!B)) = (0.0937614, 0.0937614);
     (A -=> Q) = (0.0460525, 0.0421247);
     (B -=> Q) = (0.0455624, 0.0420375);
-    $setuphold(posedge CLK, A, 0.1667, -0.0082031);
-    $setuphold(posedge CLK, B, 0.1667, -0.0082031);
+    $setuphold(posedge CLK, A, 0.099902, -0.0082031);
+    $setuphold(posedge CLK, B, 0.099023, -0.0082031);
   endspecify
 endmodule

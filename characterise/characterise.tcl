@@ -150,7 +150,8 @@ proc ::gusset::char::plan_constraints {ctx folder} {
     if {[dict get $info kind] eq "combinational"} {return {}}
     set corner [dict get $ctx corner name]
     set o [lindex [dict get $info outputs] 0]
-    set loads [constraint_loads [dict get $ctx least $o] [dict get $ctx max_loads $o]]
+    set setup_loads [constraint_loads setup [dict get $ctx least $o] [dict get $ctx max_loads $o]]
+    set pulse_loads [constraint_loads pulse [dict get $ctx least $o] [dict get $ctx max_loads $o]]
     set least [lindex [output_loads [dict get $ctx least $o]] 0]
     set jobs {}
     set n 0
@@ -164,7 +165,7 @@ proc ::gusset::char::plan_constraints {ctx folder} {
                 set new [dict merge $side [dict create $pin $to]]
                 if {![holds_move $info $old $new]} continue
             }
-            foreach load $loads {
+            foreach load $setup_loads {
                 lappend jobs [dict merge [constraint_job $ctx setup $pin $to $side $load $corner.setup$n] \
                     [dict create kind constraint]]
                 incr n
@@ -180,7 +181,7 @@ proc ::gusset::char::plan_constraints {ctx folder} {
     foreach level $levels {
         foreach move [clock_moves $info] {
             lassign $move old new
-            foreach load $loads {
+            foreach load $pulse_loads {
                 lappend jobs [dict merge [pulse_job $ctx $level $old $new $load $corner.pulse$n] [dict create kind pulse]]
                 incr n
             }

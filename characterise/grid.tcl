@@ -13,10 +13,14 @@ namespace eval ::gusset::char {
     variable constraint_slews {0.01 0.3}
     # Setups and pulse widths are tabulated over the output's load: every
     # step-th load of the grid from the least, up to and with
-    # max_capacitance. They move nearly in proportion to the load, so a point
-    # at every eightfold load is enough (bench/constraints.tcl checks the
-    # latches and the register between two points).
-    variable constraint_load_step 3
+    # max_capacitance. A pulse width moves nearly in proportion to the load,
+    # so a point at every eightfold load is enough. A register's setup with a
+    # slow clock is not linear in the load: its output's delay hardly pushes
+    # out until the data comes close to the edge, so a small change of delay
+    # with the load moves the setup by many ps, and setups take every load
+    # (bench/constraints.tcl checks both between two points).
+    variable setup_load_step 1
+    variable pulse_load_step 3
     # time for an output to settle after an input ramp ends (s), at the
     # greatest load and at the least; the second serves constraints and pulse
     # widths at every load up to max_capacitance, where the output's slew is
@@ -55,14 +59,17 @@ proc ::gusset::char::output_loads {least} {
     return [lsort -real $out]
 }
 
-# Loads of the setup and pulse-width tables of an output with least load
-# LEAST and max_capacitance MAX (pF).
-proc ::gusset::char::constraint_loads {least max} {
-    variable constraint_load_step
+# Loads of the setup (CHECK setup) or pulse-width (CHECK pulse) tables of an
+# output with least load LEAST and max_capacitance MAX (pF).
+proc ::gusset::char::constraint_loads {check least max} {
+    variable setup_load_step
+    variable pulse_load_step
+    if {$check ni {setup pulse}} {error "characterise: no load step for the check \"$check\""}
+    set step [set ${check}_load_step]
     set within [lmap load [output_loads $least] {expr {$load <= $max ? $load : [continue]}}]
     if {![llength $within]} {error "characterise: no load of the grid lies within max_capacitance $max pF"}
     set out {}
-    for {set i 0} {$i < [llength $within]} {incr i $constraint_load_step} {lappend out [lindex $within $i]}
+    for {set i 0} {$i < [llength $within]} {incr i $step} {lappend out [lindex $within $i]}
     if {[lindex $out end] != [lindex $within end]} {lappend out [lindex $within end]}
     return $out
 }

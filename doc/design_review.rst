@@ -7,7 +7,7 @@ in a review of the central cells' changes (stated loads, column layouts, pin sha
 X1 to X6 in the work on the chain check, the cell models and the block netlist, Y1 to Y9 in a
 review of that work, Z1 to Z5 in a trial of the drawn cells in OpenROAD, and K1 to K11 in a
 review of ``gusset tile`` and the routed block, L1 to L10 in a review of the characteriser, L11
-and L12 in a second simulation of its Liberty, N1 to N4 in trying synth on netlists written
+to L13 in a second simulation of its Liberty, N1 to N4 in trying synth on netlists written
 elsewhere, and M1 to M12 in a review of the synthesiser's
 generalisation (fingers, lengths, crossing columns and retries) and its first sign-off (M12).
 The table
@@ -572,6 +572,12 @@ test or run that covers it. A finding whose part is not built yet names the part
      - misleading
      - Both corners' figures, the criterion and the 0.02 ns slew stated.
      - ``lib/gusset_ss.lib``.
+   * - L13
+     - At ss with a slow clock the register's setup bends with the load; between 1, 8 and 32 fF
+       the Liberty stated 28.1 ps where 16 fF needs 32.6.
+     - optimistic figure
+     - Setups at every load of the grid.
+     - ``tests/constraints.test``.
    * - N1
      - A device with ng or m above 1, or wider than its band (a 1.1 um NMOS), was refused.
      - cell fails

@@ -434,18 +434,27 @@ test characterise-16.2 {max_load: the worst of two tables, in either order} -bod
 } -result {0.001 0.001}
 
 # setups and pulse widths over the load
-test characterise-17.1 {constraint_loads: every third load of the grid, up to and with max_capacitance} -body {
-    list [::gusset::char::constraint_loads 0.001 0.016] [::gusset::char::constraint_loads 0.001 0.008] \
-        [::gusset::char::constraint_loads 0 0.032] [::gusset::char::constraint_loads 0.001 0.001]
+test characterise-17.1 {constraint_loads: pulse widths at every third load of the grid, up to and with max_capacitance} -body {
+    list [::gusset::char::constraint_loads pulse 0.001 0.016] [::gusset::char::constraint_loads pulse 0.001 0.008] \
+        [::gusset::char::constraint_loads pulse 0 0.032] [::gusset::char::constraint_loads pulse 0.001 0.001]
 } -result {{0.001 0.008 0.016} {0.001 0.008} {0.001 0.008 0.032} 0.001}
 
 test characterise-17.2 {constraint_loads: a max_capacitance just short of a grid load stops at the load below} -body {
-    list [::gusset::char::constraint_loads 0.001 0.0079] [::gusset::char::constraint_loads 0.0007 0.032]
-} -result {{0.001 0.004} {0.0007 0.004 0.032}}
+    list [::gusset::char::constraint_loads pulse 0.001 0.0079] [::gusset::char::constraint_loads pulse 0.0007 0.032] \
+        [::gusset::char::constraint_loads setup 0.001 0.0159]
+} -result {{0.001 0.004} {0.0007 0.004 0.032} {0.001 0.002 0.004 0.008}}
 
 test characterise-17.3 {constraint_loads: a max_capacitance under every load is an error} -body {
-    failure {::gusset::char::constraint_loads 0.001 0.0009}
-} -result {characterise: no load of the grid lies within max_capacitance 0.0009 pF}
+    list [failure {::gusset::char::constraint_loads pulse 0.001 0.0009}] [failure {::gusset::char::constraint_loads setup 0.001 0.0009}]
+} -result {{characterise: no load of the grid lies within max_capacitance 0.0009 pF} {characterise: no load of the grid lies within max_capacitance 0.0009 pF}}
+
+test characterise-17.3.1 {constraint_loads: setups at every load of the grid, from a least load off the grid} -body {
+    list [::gusset::char::constraint_loads setup 0.001 0.032] [::gusset::char::constraint_loads setup 0.0007 0.004]
+} -result {{0.001 0.002 0.004 0.008 0.016 0.032} {0.0007 0.001 0.002 0.004}}
+
+test characterise-17.3.2 {constraint_loads: a check with no load step is an error} -body {
+    failure {::gusset::char::constraint_loads hold 0.001 0.032}
+} -result {characterise: no load step for the check "hold"}
 
 test characterise-17.4 {clock_moves: the register's pulse takes D rising and D falling, the n-latch's one move} -body {
     list [::gusset::char::clock_moves $register] [::gusset::char::clock_moves $nlatch] [::gusset::char::old_new $register]

@@ -49,15 +49,20 @@ weakest steady level. A pulse as short as its own ramps is the least that the be
 clock slew of 0.3 ns every cell still works there, so the tables give that floor (0.5 ns), and
 `build/lib/CELL.txt` lists such points.
 
-A latch's setup and pulse width grow with the load on its output, because the output is its
-storage node: when the latch closes, Q stays where it has got to. The setups and pulse widths of
-every clocked cell therefore have the output's load as a further axis (`related_output_pin`, with
-the templates `constraint_load_template` and `width_load_template`), and OpenSTA reads the load on
-the output's net there. The loads are every third load of the delay grid from the least, up to and
-with `max_capacitance`: 1, 8 and 16 fF for the latches at tt, 1 and 8 fF at ss, and 1, 8 and 32 fF
-for the register. A pulse width is the greatest over the data moves that the clock carries to the
-output, so the register's covers D rising and D falling. A hold is taken at the least load,
-because a heavier load only slows the output's response to a late data move.
+A latch's setup and pulse width grow with the load on its output, because the output is its storage
+node: when the latch closes, Q stays where it has got to. The setups and pulse widths of every
+clocked cell therefore have the output's load as a further axis (`related_output_pin`, with the
+templates `constraint_load_template` and `width_load_template`), and OpenSTA reads the load on the
+output's net there. A setup is taken at every load of the delay grid from the least, up to and with
+`max_capacitance`: 1, 2, 4, 8 and 16 fF for the latches at tt, 1, 2, 4 and 8 fF at ss, and 1 to 32
+fF for the register. The register's setup of a rising D with a slow clock is not linear in the load:
+at ss with a 0.3 ns clock slew and a 0.01 ns data slew it rises from 1 to 4 fF and then falls faster
+and faster, because Q's delay hardly pushes out until the data comes close to the edge. A pulse
+width moves nearly in proportion to the load, so it is taken at every third load: 1, 8 and 16 fF for
+the latches at tt, 1 and 8 fF at ss, and 1, 8 and 32 fF for the register. A pulse width is the
+greatest over the data moves that the clock carries to the output, so the register's covers D rising
+and D falling. A hold is taken at the least load, because a heavier load only slows the output's
+response to a late data move.
 
 Energies are those of the VDD and VNW supplies, less the static current of the state before the
 edge up to the input's middle and of the state after it from there, and, for a rising output,
@@ -76,8 +81,8 @@ latches, and at ss 32 fF for the register and the multiplexer, 16 fF for the XOR
 latches.
 
 The Verilog model's specify delays are the tt table entries at index (n - 1) / 2 of each axis:
-slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints, and load 8 fF
-for setups and pulse widths.
+slew 0.05 ns and load 4 fF for delays, data and clock slew 0.01 ns for constraints, load 4 fF for
+setups and load 8 fF for pulse widths.
 
 OpenSTA leaves preset and clear arcs out of its timing unless `sta_preset_clear_arcs_enabled` is
 set, so set it when a design uses the NMOS-like latches. No Liberty check stops an n-latch input
@@ -128,6 +133,6 @@ characterised on an extracted netlist.
 The register's hold of a rising D is positive because its first stage pulls X down through an
 unclocked NMOS while CLK is high: D must stay low until the n-dynamic stage has evaluated.
 
-`make lib` characterises the five cells at both corners in 212 ngspice runs, which took 353 s on
-2 cores in the clean-clone CI run (`taskset -c 0,1 bash .ci/run`) of the commit that added the load
-axis.
+`make lib` characterises the five cells at both corners in 240 ngspice runs. At the commit that took
+setups at every load, its characterisation step (`tclsh flow/lib.tcl`) took 391 s on 2 cores
+(`taskset -c 0,1`), with a sign-off run on other cores of the machine.
